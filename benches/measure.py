@@ -1,0 +1,212 @@
+"""Waveform and spectrum arithmetic for the dtf5 testbenches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A record that cannot give the asked figure."""
+
+
+# Read records
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file as arrays: the shared x, then each vector's y.
+
+    wrdata writes an x, y pair per vector, so a file of N vectors has 2N columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few for a waveform")
+    widths = {len(row) for row in rows}
+    if widths != {2 * columns}:
+        raise MeasureError(f"{path}: rows of {sorted(widths)} numbers, expected {2 * columns}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    x = data[:, 0]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{path}: x does not rise monotonically")
+    return x, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def _checked(x, y):
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise MeasureError("x and y must be equal one-dimensional records of three points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("record holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("x does not rise monotonically")
+    return x, y
+
+
+# Pulses
+
+def remove_baseline(t, y, before):
+    """y less its mean over t < before, the pre-pulse baseline."""
+    t, y = _checked(t, y)
+    quiet = t < before
+    if quiet.sum() < 2:
+        raise MeasureError(f"fewer than two points before {before:g} s for the baseline")
+    return y - y[quiet].mean()
+
+
+def on_grid(t, y, step):
+    """y resampled on a uniform grid of the given step over the record's span."""
+    t, y = _checked(t, y)
+    grid = np.arange(t[0], t[-1], step)
+    return grid, np.interp(grid, t, y)
+
+
+def peak(t, y):
+    """(time, value) of the extremum of greatest magnitude, refined by a parabola through its neighbours."""
+    t, y = _checked(t, y)
+    index = int(np.argmax(np.abs(y)))
+    if index in (0, len(y) - 1):
+        raise MeasureError("the pulse peaks at the end of the record")
+    around = slice(index - 1, index + 2)
+    centre, span = t[index], t[index + 1] - t[index - 1]
+    a, b, c = np.polyfit((t[around] - centre) / span, y[around], 2)
+    if a == 0:
+        return centre, y[index]
+    # vertex of the parabola through the three points
+    offset = -b / (2 * a)
+    return centre + offset * span, c - b * b / (4 * a)
+
+
+def spacings(times):
+    """Differences of successive peak times."""
+    times = list(times)
+    if len(times) < 2:
+        raise MeasureError("need two peaks or more for a spacing")
+    return [later - earlier for earlier, later in zip(times, times[1:])]
+
+
+def correlation(a, b):
+    """Zero-lag correlation of two pulses on one time grid after amplitude normalisation."""
+    a, b = np.asarray(a, float), np.asarray(b, float)
+    if a.shape != b.shape or a.ndim != 1 or len(a) < 3:
+        raise MeasureError("pulses must be equal one-dimensional records")
+    norm = math.sqrt(float(np.dot(a, a)) * float(np.dot(b, b)))
+    if norm == 0 or not math.isfinite(norm):
+        raise MeasureError("a pulse is empty")
+    return float(np.dot(a, b)) / norm
+
+
+# Spectra
+
+def group_delay(frequency, real, imaginary):
+    """Group delay -d(phase)/d(omega) at each frequency, central differences on the unwrapped phase."""
+    frequency, real = _checked(frequency, real)
+    _, imaginary = _checked(frequency, imaginary)
+    if np.any(np.hypot(real, imaginary) == 0):
+        raise MeasureError("transfer is zero at a frequency, so its phase is undefined")
+    phase = np.unwrap(np.arctan2(imaginary, real))
+    return -np.gradient(phase, 2 * np.pi * frequency)
+
+
+def worst_shift(first, second):
+    """Largest magnitude of the difference of two records on one grid."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.shape != second.shape or first.size == 0:
+        raise MeasureError("records must be equal and non-empty")
+    return float(np.max(np.abs(first - second)))
+
+
+def level_db(frequency, magnitude, at):
+    """Magnitude in dB at one frequency, interpolated linearly in dB."""
+    frequency, magnitude = _checked(frequency, magnitude)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the record")
+    if np.any(magnitude <= 0):
+        raise MeasureError("magnitude must be positive for dB")
+    return float(np.interp(at, frequency, 20 * np.log10(magnitude)))
+
+
+def null_depth(frequency, magnitude, reference, low, high):
+    """How far the deepest point between low and high lies below the level at the reference frequency, in dB."""
+    frequency, magnitude = _checked(frequency, magnitude)
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 2:
+        raise MeasureError(f"fewer than two points between {low:g} and {high:g} Hz")
+    if np.any(magnitude[band] <= 0):
+        raise MeasureError("magnitude must be positive for dB")
+    return level_db(frequency, magnitude, reference) - float(np.min(20 * np.log10(magnitude[band])))
+
+
+# Settling
+
+def settling_time(t, y, start, band, final=None):
+    """Time from start until y last leaves final +/- band; final defaults to the record's last value.
+
+    A record that ends outside the band never settled, which reads as infinity.
+    """
+    t, y = _checked(t, y)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s is outside the record")
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    final = y[-1] if final is None else final
+    after = t >= start
+    outside = np.flatnonzero(np.abs(y[after] - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    times = t[after]
+    if last == len(times) - 1:
+        return math.inf
+    return float(times[last + 1] - start)
+
+
+# Terminations
+
+def _impedances(*records):
+    records = [np.asarray(record, complex) for record in records]
+    if len({record.shape for record in records}) != 1 or records[0].size == 0:
+        raise MeasureError("records must be equal and non-empty")
+    if any(np.any(record == 0) for record in records):
+        raise MeasureError("a record is zero where it divides")
+    return records
+
+
+def section(node, following, current_in, current_out, injected=1.0):
+    """(series impedance, shunt admittance) of an interior line node, from a current injected there.
+
+    current_in flows from the preceding node into this one, current_out on to the following node.
+    """
+    node, following, current_in, current_out = _impedances(node, following, current_in, current_out)
+    series = (node - following) / current_out
+    shunt = (injected + current_in - current_out) / node
+    return series, shunt
+
+
+def bloch_impedance(series, shunt):
+    """Bloch impedance of a periodic pi-section line at a shunt node, with the principal root."""
+    series, shunt = _impedances(series, shunt)
+    impedance = np.sqrt(series / shunt) / np.sqrt(1 + series * shunt / 4)
+    return np.where(impedance.real < 0, -impedance, impedance)
+
+
+def end_reflection(bloch, shunt, end, current_in, termination, injected=1.0):
+    """Reflection at the line's last node against the line's Bloch impedance.
+
+    The last node holds half an interior shunt as part of the line, and whatever it holds
+    beyond that counts with the termination.
+    """
+    bloch, shunt, end, current_in, termination = _impedances(bloch, shunt, end, current_in, termination)
+    excess = (injected + current_in) / end - 1 / termination - shunt / 2
+    load = 1 / (1 / termination + excess)
+    return (load - bloch) / (load + bloch)

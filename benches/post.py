@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Figures of the dtf5 testbenches from the records that their decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+PS = 1e-12
+BASELINE_END = 100 * PS
+GRID = 0.5 * PS
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise measure.MeasureError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(where)
+
+
+def pulse(name):
+    """Differential output of one transient record, baseline removed, on a uniform grid."""
+    time, (output,) = measure.read_wrdata(folder() / name, 1)
+    return measure.on_grid(time, measure.remove_baseline(time, output, BASELINE_END), GRID)
+
+
+def spectrum(name, columns):
+    frequency, values = measure.read_wrdata(folder() / name, columns)
+    return frequency, values
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+# Benches
+
+def delay():
+    times = []
+    for tap in range(1, 6):
+        time, output = pulse(f"delay_tap{tap}.txt")
+        when, height = measure.peak(time, output)
+        print(f"delay: tap {tap} peaks at {when / PS:.2f} ps, {height * 1e3:.2f} mV")
+        times.append(when)
+    steps = [step / PS for step in measure.spacings(times)]
+    print("delay: adjacent spacings " + " ".join(f"{step:.2f}" for step in steps) + " ps")
+    report("adjacent_min_ps", min(steps))
+    report("adjacent_max_ps", max(steps))
+
+
+def corr():
+    time, full = pulse("corr_code7.txt")
+    scores = {}
+    for code in range(1, 7):
+        _, output = pulse(f"corr_code{code}.txt")
+        scores[code] = measure.correlation(output, full)
+        print(f"corr: code {code} against code 7: {scores[code]:.4f}")
+    report("min_2to7", min(scores[code] for code in range(2, 7)))
+    report("min_1to7", min(scores.values()))
+
+
+def gd():
+    delays = {}
+    for code in (1, 7):
+        frequency, (real, imaginary) = spectrum(f"gd_code{code}.txt", 2)
+        delays[code] = measure.group_delay(frequency, real, imaginary)
+        print(f"gd: code {code} group delay {delays[code].min() / PS:.2f} to {delays[code].max() / PS:.2f} ps")
+    report("shift_ps", measure.worst_shift(delays[1], delays[7]) / PS)
+
+
+def s11():
+    worst = -math.inf
+    for code in range(8):
+        frequency, (real_p, imaginary_p, real_n, imaginary_n) = spectrum(f"s11_code{code}.txt", 4)
+        # each half is driven with 1 V open circuit, in_n in opposite phase
+        reflection_p = np.abs(2 * (real_p + 1j * imaginary_p) - 1)
+        reflection_n = np.abs(-2 * (real_n + 1j * imaginary_n) - 1)
+        level = 20 * np.log10(max(reflection_p.max(), reflection_n.max()))
+        print(f"s11: code {code} worst {level:.2f} dB")
+        worst = max(worst, level)
+    report("worst_db", worst)
+
+
+def fir():
+    frequency, (real, imaginary) = spectrum("fir_tap1.txt", 2)
+    report("tap1_gain_db", measure.level_db(frequency, np.hypot(real, imaginary), 2e9))
+    frequency, (real, imaginary) = spectrum("fir_all.txt", 2)
+    report("null_depth_db", measure.null_depth(frequency, np.hypot(real, imaginary), 1e9, 3.6e9, 4.4e9))
+
+
+def codestep():
+    time, (cascode, line, dummy, source) = measure.read_wrdata(folder() / "codestep.txt", 4)
+    # Both bands are 2 % of vcas at rest: a reservoir of 50 times the swapped gate capacitance
+    # holds a full code step to that much, and the gates must be as settled as the rail.
+    rest = float(np.interp(0.9e-9, time, cascode))
+    worst = 0.0
+    for edge, end in ((1e-9, 4e-9), (4e-9, 7e-9)):
+        window = time <= end
+        bands = {"vcas": (cascode, 0.02 * rest, rest),
+                 "line gate": (line, 0.02 * rest, float(np.interp(end, time, line))),
+                 "dummy gate": (dummy, 0.02 * rest, float(np.interp(end, time, dummy)))}
+        for name, (trace, band, final) in bands.items():
+            settle = measure.settling_time(time[window], trace[window], edge, band, final)
+            if math.isinf(settle):
+                settle = end - edge
+                print(f"codestep: edge at {edge * 1e9:.0f} ns, {name} is still outside its band at {end * 1e9:.0f} ns")
+            else:
+                print(f"codestep: edge at {edge * 1e9:.0f} ns, {name} settles in {settle * 1e9:.3f} ns")
+            worst = max(worst, settle)
+        droop = np.max(np.abs(cascode[window & (time >= edge)] - rest))
+        print(f"codestep: edge at {edge * 1e9:.0f} ns, vcas moves {droop * 1e3:.2f} mV at most from {rest:.4f} V")
+    print(f"codestep: CS drain {source[0]:.4f} V before the step")
+    report("settle_ns", worst / 1e-9)
+
+
+def complex_columns(name, count):
+    frequency, values = spectrum(name, 2 * count)
+    return frequency, [values[2 * index] + 1j * values[2 * index + 1] for index in range(count)]
+
+
+def reflect():
+    gammas = {}
+    for line in ("gate", "drain"):
+        frequency, (node, following, arriving, leaving) = complex_columns(f"reflect_{line}_inner.txt", 4)
+        series, shunt = measure.section(node, following, arriving, leaving)
+        bloch = measure.bloch_impedance(series, shunt)
+        _, (end, arriving, termination) = complex_columns(f"reflect_{line}_end.txt", 3)
+        gammas[line] = measure.end_reflection(bloch, shunt, end, arriving, termination)
+        print(f"reflect: {line} line Bloch impedance {bloch.real.min():.2f} to {bloch.real.max():.2f} ohm, "
+              f"termination {termination.real.min():.2f} to {termination.real.max():.2f} ohm, "
+              f"|gamma| {np.abs(gammas[line]).min():.4f} to {np.abs(gammas[line]).max():.4f}")
+    total = np.abs(gammas["gate"] + gammas["drain"])
+    print(f"reflect: |gamma_g + gamma_d| {total[0]:.4f} at {frequency[0] / 1e9:.1f} GHz, "
+          f"{total[-1]:.4f} at {frequency[-1] / 1e9:.1f} GHz, worst at {frequency[np.argmax(total)] / 1e9:.2f} GHz")
+    report("worst", float(total.max()))
+
+
+BENCHES = {"delay": delay, "corr": corr, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]]()
+    except measure.MeasureError as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

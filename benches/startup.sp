@@ -1,0 +1,83 @@
+* dtf_bias start-up
+
+.param ramp_fast=10n ramp_slow=10u span=6u
+.csparam ramp_fast={ramp_fast} ramp_slow={ramp_slow} span={span}
+
+* tail reference master inputs and steering load
+.subckt bias_load ibias1 ibias2 ibias3 ibias4 ibias5 vcas vss
+XT1 ibias1 ibias1 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XT2 ibias2 ibias2 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XT3 ibias3 ibias3 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XT4 ibias4 ibias4 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XT5 ibias5 ibias5 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+Csteer vcas vss 1.12p
+.ends bias_load
+
+* Hold a separate copy in its running state with .nodeset. Its operating point is the
+* band centre, so a bias that never starts stays outside the band.
+Vsupply_ref supply_ref 0 {vdd}
+Xref ref1 ref2 ref3 ref4 ref5 vcas_ref supply_ref 0 dtf_bias
+Vmeter_ref ref1 load_ref 0
+Xload_ref load_ref ref2 ref3 ref4 ref5 vcas_ref 0 bias_load
+.nodeset v(xref.ng)=0.6 v(xref.pg)=0.6
+
+* fast supply ramp
+Vsupply_fast supply_fast 0 pwl(0 0 {ramp_fast} {vdd})
+Xfast fast1 fast2 fast3 fast4 fast5 vcas_fast supply_fast 0 dtf_bias
+Vmeter_fast fast1 load_fast 0
+Xload_fast load_fast fast2 fast3 fast4 fast5 vcas_fast 0 bias_load
+
+* slow supply ramp
+Vsupply_slow supply_slow 0 pwl(0 0 {ramp_slow} {vdd})
+Xslow slow1 slow2 slow3 slow4 slow5 vcas_slow supply_slow 0 dtf_bias
+Vmeter_slow slow1 load_slow 0
+Xload_slow load_slow slow2 slow3 slow4 slow5 vcas_slow 0 bias_load
+
+* Start at full supply with both beta-multiplier gates off, released at t = 0.
+Vsupply_zero supply_zero 0 {vdd}
+Xzero zero1 zero2 zero3 zero4 zero5 vcas_zero supply_zero 0 dtf_bias
+Vmeter_zero zero1 load_zero 0
+Xload_zero load_zero zero2 zero3 zero4 zero5 vcas_zero 0 bias_load
+.ic v(xzero.ng)=0 v(xzero.pg)={vdd}
+
+.control
+* take the band centre from the running copy
+op
+let current = i(vmeter_ref)
+let current_ua = 1e6 * current
+set reference = "$&current"
+echo reference_ua = $&current_ua
+
+* run all three cases together
+let stop = ramp_slow + span
+tran 2n $&stop 0 10n
+let reference = $reference
+let band = 0.05 * abs(reference)
+
+* Find the last sample outside the band. A case that never enters it gives the whole span.
+let outside_fast = abs(i(vmeter_fast) - reference) gt band
+let outside_slow = abs(i(vmeter_slow) - reference) gt band
+let outside_zero = abs(i(vmeter_zero) - reference) gt band
+let last_fast = vecmax(time * outside_fast)
+let last_slow = vecmax(time * outside_slow)
+let last_zero = vecmax(time * outside_zero)
+
+* time the ramps from their end
+let settle_fast = 1e6 * abs(last_fast - ramp_fast) * (last_fast gt ramp_fast)
+let settle_slow = 1e6 * abs(last_slow - ramp_slow) * (last_slow gt ramp_slow)
+let settle_zero = 1e6 * last_zero
+echo settle_fast_us = $&settle_fast
+echo settle_slow_us = $&settle_slow
+echo settle_zero_us = $&settle_zero
+
+* report the worst case
+let worst = settle_fast
+if settle_slow gt worst
+  let worst = settle_slow
+end
+if settle_zero gt worst
+  let worst = settle_zero
+end
+echo settle_us = $&worst
+.endc
+.end

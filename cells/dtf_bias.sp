@@ -1,0 +1,76 @@
+* dtf_bias master bias
+.subckt dtf_bias ibias1 ibias2 ibias3 ibias4 ibias5 vcas vdd vss
+* Junction areas and perimeters are those of the strip layout: end strips 0.34 um
+* and shared strips 0.38 um long, sources on both ends for even ng, full strip outline.
+* pMOS bulks are on vdd.
+
+* beta multiplier
+* 0.8/0.13 at 20 uA is the transconductors' 25 uA/um, so gm tracks theirs
+XMN1 ng ng vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* four fingers of XMN1, K = 4
+XMN2 pg ng src vss sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+* about 5.3 kohm, sets 20 uA at tt and gm of about 1/R
+XR1 src vss vss rppd w=1u l=20.55u b=0
+* 16/1 per 20 uA keeps the mirror's Vsg near 0.51 V for headroom at 1.14 V
+XMP1 pg pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* same as XMP1, drain at the tail reference voltage like every output
+XMP2 ng pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* start-up
+* weak pull-up, about 0.6 uA
+XMP9 sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* small, overpowers XMP9 once ng is up
+XMN5 sense ng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pulls pg down into ng while the bias is dead, Vgs below zero once it runs
+XMN6 pg sense ng vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* master currents
+* copies of XMP2, 20 uA each, 3 % lower at 0.8 V on the pin than at 0.4 V, so no cascode
+XMP3 ibias1 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* copy of XMP2
+XMP4 ibias2 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* copy of XMP2
+XMP5 ibias3 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* copy of XMP2
+XMP6 ibias4 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* copy of XMP2
+XMP7 ibias5 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* vcas replica
+* Eight mirror units, four times the plan's replica current, so vcas recovers a code step's
+* charge within a few ns. vcas leaves it 0.13 V at tt (140 uA) and 0.06 V at slow_cold
+* (72 uA, triode), so XMN4 was sized with this compression in place.
+XMP8 vcas pg vdd vdd sg13_lv_pmos w=128u l=1u ng=64 as=26.6p ad=26.0p ps=168.6u pd=164.0u
+* line cascode scaled to 3.84 um for 160 uA at 41.7 uA/um, source at the CS drain for body effect
+XMN3 vcas vcas cs_drain vss sg13_lv_nmos w=3.84u l=0.13u ng=4 as=1.02p ad=0.73p ps=8.12u pd=5.92u
+* Stands in for the transconductor: a saturated CS cannot set its own drain without an amplifier.
+* 128/4 is about 0.36 V at this current, and near its zero-drift point over all three corners.
+XMN4 cs_drain cs_drain vss vss sg13_lv_nmos w=128u l=4u ng=32 as=26.6p ad=24.3p ps=168.6u pd=152.0u
+
+* vcas reservoir
+* 8 x 46 x 46 um, 25.4 pF typical and 22.9 pF at bcs, twice 50 x 14 x 16 fF, so one full
+* code step moves vcas by well under 1 %
+XC1 vcas vss cap_cmim w=46u l=46u
+* second eighth of the reservoir
+XC2 vcas vss cap_cmim w=46u l=46u
+* third eighth of the reservoir
+XC3 vcas vss cap_cmim w=46u l=46u
+* fourth eighth of the reservoir
+XC4 vcas vss cap_cmim w=46u l=46u
+* fifth eighth of the reservoir
+XC5 vcas vss cap_cmim w=46u l=46u
+* sixth eighth of the reservoir
+XC6 vcas vss cap_cmim w=46u l=46u
+* seventh eighth of the reservoir
+XC7 vcas vss cap_cmim w=46u l=46u
+* last eighth of the reservoir
+XC8 vcas vss cap_cmim w=46u l=46u
+
+* wire loads
+XCW1 ibias1 vss cparasitic c=30f
+XCW2 ibias2 vss cparasitic c=30f
+XCW3 ibias3 vss cparasitic c=30f
+XCW4 ibias4 vss cparasitic c=30f
+XCW5 ibias5 vss cparasitic c=30f
+XCW6 vcas vss cparasitic c=50f
+.ends dtf_bias

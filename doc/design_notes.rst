@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each note is a design failure met while building dtf5, with its cause and the fix taken.
+Figures are from schematic simulations at tt unless a corner is named.
+
+Lines and terminations
+----------------------
+
+Termination range too narrow
+   The first dtf_term had 56 ohm at code 0 and 3 % steps. At slow_cold and fast_hot the best
+   code sat at the end of the range, because the cap_cmim corner moves the line impedance
+   against the rppd corner (the line falls to about 49 ohm when rppd rises at slow_cold and
+   rises to about 55 ohm when rppd falls at fast_hot). The fixed leg was raised to 59.6 ohm
+   and the step to 0.8 mS, about 4 % of 20 mS, so code 4 gives 50 ohm at tt.
+
+Off termination legs loaded the end node
+   Switches of 4 um (nMOS) and 12 um (pMOS) added 30 to 50 fF at node 4, changing with the
+   code, because an off leg shows its switch's capacitance through its resistor. The switch
+   widths were halved.
+
+Drain line sized for the wrong tap load
+   The drain-line capacitors were first sized for a tap output of 0.13 pF per half. The
+   simulated tap presents 0.065 to 0.075 pF, so the drain line ran light: adjacent spacing
+   came out at 45.4 to 48.7 ps at tt and the drain line's far-end reflection at 0.10. The node
+   capacitors were resized for 0.07 pF.
+
+Spacing off centre over the corners
+   With sections at 0.94 of the nominal delay, the least spacing at fast_hot was 45.03 ps
+   against the 45 ps limit while the greatest at slow_cold was 52.9 ps. The sections were
+   scaled to 0.96 (1.2 nH against 0.478 pF), which gives 46.2 ps at fast_hot and 53.9 ps at
+   slow_cold.
+
+Far-end reflection floor
+   The reflect row (|gamma_g + gamma_d| at most 0.06 from 1 to 4.4 GHz) is not met after
+   three attempts:
+
+   1. 56 ohm at code 0 and 3 % steps: the best code sat at the end of the range at both
+      extreme corners, and fast_hot reached 0.093 (development run with capacitors standing
+      in for the taps).
+   2. 59.6 ohm at code 0 and 4 % steps, trimmed to a 50 ohm termination: 0.071 at tt, worst
+      at 4.4 GHz, because the loaded lines' Bloch impedance rises from 50.4 to 53.2 ohm over
+      the band (reflect bench).
+   3. The same termination trimmed to 52 ohm (pin reading 56.02 ohm): 0.065 at tt, 0.098 at
+      slow_cold and 0.074 at fast_hot (reflect bench).
+
+   At 1 GHz the inductor loss makes the Bloch impedance capacitive by about Z0/(2Q), so each
+   resistive far end reflects about j/(4Q) and the pair 0.067, whatever the code. At the
+   extreme corners the cap_cmim corner moves the line impedance by about 5 %, which the DC
+   pin reading cannot see. The row stays open (see the design review, case 10).
+
+Whole-line image impedance was not usable
+   sqrt(Zopen Zshort) of the whole four-section line jumps near 2.7 GHz, because the end
+   nodes are not exactly half an interior node. The reflect bench takes the Bloch impedance
+   from an interior node's series and shunt branches instead, and counts the end node's
+   surplus capacitance with the termination.
+
+Unit cell and tail reference
+----------------------------
+
+Trim range topped out at +2 dB
+   The first trim circuit reached only 1.53 times its nominal current, because the trim-side
+   pair device went into triode behind a small pMOS diode. Only the trim-side current is now
+   mirrored (nine units), and the pMOS diodes were widened, which reaches 1.75 to 1.88 times.
+
+Upward gain range limited by the transconductor
+   The gain rises only about 2.4 dB for 1.83 times the current, because gm of the 10 um
+   device grows slower than its current and the CS drain falls to 0.27 V at a fixed vcas.
+   This still meets the +/-2 dB range. A wider CS would raise it but needs a new vcas
+   replica.
+
+Bias resistors 1 % low
+   The 10 kohm rppd bias resistors came out about 1 % low from the head resistance of the
+   kit's model, and were lengthened by that amount.
+
+Master bias and vcas
+--------------------
+
+A copy of the transconductor cannot set its own drain
+   A saturated CS copy under the cascode replica moved its drain by about 60 mV for a 5 %
+   current error. It was replaced by a 32/4 um diode whose voltage stays at 0.352 to
+   0.363 V over the three corners.
+
+vcas source out of headroom at slow_cold
+   vcas must sit near 1.08 V on a 1.14 V supply, so its pMOS source runs in triode at
+   slow_cold. The pMOS width per mirror unit was doubled and the diode was sized with the
+   compression in place.
+
+vcas drooped on a code step and recovered slowly
+   With a 12.7 pF reservoir and a 40 uA replica, one full code step on tap 1 pulled vcas down
+   by 12 mV and a step back down by another 22 mV, and vcas recovered over about 100 ns. A
+   code step swaps more charge than the gate capacitance alone (about 150 to 250 fC, with
+   the drivers' through-current). The replica now runs at four times the current (160 uA)
+   and the reservoir is 25 pF, so the worst step moves vcas by 12.6 mV and the two steps
+   together by 18.3 mV, within 2 % of vcas.
+
+Model and testbenches
+---------------------
+
+Tap stand-ins drew DC in the line model
+   The model first loaded the lines with each tap's 2 GHz admittance as a parallel R and C
+   to ground, which put DC paths on the gate line and moved the termination reading by one
+   code. The stand-ins are now the series R and C of the same admittance.
+
+Control-block values lost between analyses
+   In ngspice a vector made with let belongs to the current plot and is gone after the next
+   analysis, so the trim search first failed on its second step. Values that must survive an
+   analysis are now kept in set variables.

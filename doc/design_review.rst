@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of dtf5 was reviewed by reading before any circuit existed, and again later by a
+second reading of the plan and the specification. Each line below is a failing case that the
+review showed, its severity, the fix taken and the run or test that covers it now. A case that
+no run covers yet says so and why. Figures named here come from the schematic runs listed in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Constant-k dispersion. At 1.25 nH and 0.5 pF the pulse peak crosses a section in about
+       27 ps, so adjacent spacing would reach 56.5 to 57 ps at slow_cold.
+     - high
+     - Sections of 1.2 nH against 0.478 pF (0.96 of the nominal delay at 50 ohm), centred
+       between slow_cold and fast_hot by the delay bench. The node capacitors were retuned
+       once the taps' own capacitance was simulated.
+     - delay bench at every corner. The spacing spans 46.2 ps (fast_hot) to 53.9 ps
+       (slow_cold), so the plan's 50 +/- 3.5 ps budget is not held at the extreme corners,
+       though the limits are.
+   * - 2
+     - Far-end echoes from every tap add in phase, 5 x (gamma_g + gamma_d), and fill the FIR
+       null when the terminations spread with the resistor corner.
+     - high
+     - dtf_term with three binary legs, about 4 % per step, one code for all four far ends,
+       set from the DC pin reading.
+     - fir bench (null depth), reflect bench (|gamma_g + gamma_d| against the loaded lines'
+       Bloch impedance). The reflect row is not met yet, see case 10.
+   * - 3
+     - Position-dependent gain from the same echoes uses up the tap trim before mismatch, and
+       a line loss taken from the inductor Q alone mispredicts it by about 1 dB.
+     - high
+     - The model takes each position's 2 GHz transfer T_k from an AC solution of both lines,
+       loaded by the tap's simulated port admittances, with the corner's termination code.
+       Tap trim range widened to at least +/-2 dB.
+     - predict and trim benches. Only tt has been run in development; CI runs all corners.
+   * - 4
+     - The DC reading is not the RF gain: the DC current splits between the output load and
+       the far termination, and gain follows Id to a power of about 0.6.
+     - high
+     - R_k and T_k per position from the line netlists, n from a tap block simulation, all
+       at the same corner. Prediction T_k (D_k/R_k)^n, target R_k I (T/T_k)^(1/n).
+     - predict bench; tests/test_equations.py checks the split, prediction and target with
+       known answers.
+   * - 5
+     - The start-up bench could pass a dead bias (band taken from the run's own final value)
+       and fail a sound one (timed from the ramp's start).
+     - medium
+     - Settling is timed from the ramp's end, the band is centred on a separately solved
+       running copy, and a third case starts at full supply with zero current.
+     - startup bench, and the planted fault tests/faults/startup_disconnected.patch, which
+       the bench catches at tt and slow_cold. At fast_hot leakage restarts the dead bias in
+       about 1.1 us, so that corner alone does not catch it.
+   * - 6
+     - A code change collapses vcas through the charge that the steering gates swap.
+     - medium
+     - 230 ohm steering drivers, a vcas reservoir of 25 pF (twice 50 times the swapped gate
+       capacitance) and a replica stack at four times the plan's current.
+     - codestep bench: gates and vcas within 2 % of vcas after a full code step up and down.
+   * - 7
+     - The drawn tap is never checked for DRC or LVS under a configuration of kind models.
+     - medium
+     - dtf_tapcore gets its own configuration of kind analog when it is drawn.
+     - not yet covered: the core is not drawn yet, and stands in signoff/pending.
+   * - 8
+     - The predict bench runs five taps at equal current, so (D_k/R_k)^n cancels in the
+       five-tap mean and any exponent passes. With n wrongly 1, a tap with 30 % more current
+       is mispredicted by about 0.7 dB.
+     - high
+     - predict sets trims over about +/-1 dB of gain in two different orders across the
+       positions and reports the worst error.
+     - predict bench. At tt the error is 0.03 dB with the model's n and 0.8 dB had n been 1
+       (computed from the same run's readings).
+   * - 9
+     - The termination trim has no stated target, and the pin reading includes the four
+       inductors' 4 ohm, so a tester and a designer could trim 8 % apart.
+     - medium
+     - One target of 56.02 ohm at in_p to vss: 52 ohm of termination, the loaded lines'
+       mid-band Bloch impedance at tt, plus 4.02 ohm of inductor loss. The benches, the trim
+       search and the model use that same number.
+     - every bench trims the termination first; tests/test_equations.py checks that the
+       decks and the model hold the same target.
+   * - 10
+     - The loss of a Q of 15 at 2 GHz gives the line a capacitive Bloch impedance, about
+       -j Z0/(2Q(f)), and its mid-shunt image impedance rises from 50 to 53 ohm over the band.
+       No resistive termination then meets |gamma_g + gamma_d| of 0.06 at 1 GHz, because
+       each far end reflects about j/(4Q) and the two add.
+     - medium
+     - not fixed. A series capacitor of about L/(Z0 R) = 24 pF in the gate-line termination
+       would cancel the drain line's loss term, but it removes the DC path of the pin
+       reading, so the reading would move to the drain line. This is left for the
+       termination closure at the corners.
+     - reflect bench; the row is pending with its figure.

@@ -1,0 +1,61 @@
+"""Whole-filter sessions for the DC reading, trim search and 2 GHz gain of each tap."""
+
+from . import spice
+
+FREQUENCY = 2e9
+TAPS = range(1, 6)
+READING_CODE = 4
+SEARCH_STEPS = 10
+TRIM_RANGE = (0.2, 1.0)
+
+
+def set_code(tap, code):
+    levels = [(code >> bit) & 1 for bit in range(3)]
+    return "\n".join(f"alter vcode{tap}_{bit} dc = {'$supply' if level else '0'}" for bit, level in enumerate(levels))
+
+
+def set_trims(trims):
+    return "\n".join(f"alter vtrim{tap} dc = {trim:.6g}" for tap, trim in zip(TAPS, trims))
+
+
+def baseline():
+    """Output level with every tap at code 0, kept in $base."""
+    return "\n".join(["op", "let base = (v(out_p) + v(out_n))/2", "set base = $&base"])
+
+
+def reading_and_gain(tap, label):
+    """DC reading from code 0 to code 4 and |S21| at 2 GHz, tap alone, printed under the label."""
+    return "\n".join([
+        set_code(tap, READING_CODE), "op",
+        f"let reading_{label}{tap} = $base - (v(out_p) + v(out_n))/2", f"print reading_{label}{tap}",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"let gain_{label}{tap} = mag(v(out_p) - v(out_n))", f"print gain_{label}{tap}",
+        set_code(tap, 0)])
+
+
+def trim_search(tap, target):
+    """Bisection of the tap's trim until its reading meets the target, a fixed count of steps."""
+    low, high = TRIM_RANGE
+    return "\n".join([
+        set_code(tap, READING_CODE), f"set low = {low}", f"set high = {high}",
+        f"repeat {SEARCH_STEPS}",
+        "  let middle = ($low + $high)/2", "  set middle = $&middle", f"  alter vtrim{tap} dc = $middle", "  op",
+        "  let reading = $base - (v(out_p) + v(out_n))/2",
+        f"  if reading < {target:.9g}", "    set low = $middle", "  else", "    set high = $middle", "  end",
+        "end",
+        f"let trim{tap} = ($low + $high)/2", f"alter vtrim{tap} dc = $&trim{tap}", f"print trim{tap}",
+        f"echo \"search_steps{tap} = {SEARCH_STEPS}\"",
+        set_code(tap, 0)])
+
+
+def session(name, steps):
+    """Run the whole filter with the fixture's sources and loads, the termination trimmed first."""
+    body = "\n".join([f".include {spice.ROOT}/benches/fixture.sp", ".control",
+                      f".include {spice.ROOT}/benches/term_trim.inc", *steps, ".endc"])
+    return spice.run_log(name, spice.deck(f"dtf5 {name}", body))
+
+
+def taps_measured(log, label):
+    names = [f"{kind}_{label}{tap}" for kind in ("reading", "gain") for tap in TAPS]
+    values = spice.values(log, names)
+    return [values[f"reading_{label}{tap}"] for tap in TAPS], [values[f"gain_{label}{tap}"] for tap in TAPS]

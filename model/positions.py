@@ -1,0 +1,100 @@
+"""Per-position line factors: DC transresistance R_k and 2 GHz transfer T_k."""
+
+import math
+
+from . import spice
+
+FREQUENCY = 2e9
+GATE_NODES = ["in", "gate1", "gate2", "gate3", "gate4"]
+DRAIN_NODES = ["out", "drain1", "drain2", "drain3", "drain4"]
+
+# The line netlists with the testbench ports, each tap replaced by its port admittances
+# at 2 GHz from the tap block simulation.
+BODY = """
+.include {root}/benches/ports.sp
+xgate in_p gate1_p gate2_p gate3_p gate4_p in_n gate1_n gate2_n gate3_n gate4_n term0 term1 term2 0 dtf_gate_line
+xdrain out_p drain1_p drain2_p drain3_p drain4_p out_n drain1_n drain2_n drain3_n drain4_n term0 term1 term2 vdd 0 dtf_drain_line
+{standins}
+{injections}
+
+.control
+.include {root}/benches/term_trim.inc
+
+* DC transresistance, 1 mA sunk at each drain node in turn
+op
+let base = (v(out_p) + v(out_n))/2
+set base = $&base
+{dc_steps}
+
+* gate transfer from the source to each tap node
+ac lin 1 {frequency} {frequency}
+{gate_steps}
+
+* transimpedance from each drain node to the output
+alter vpulse_p ac = 0
+alter vpulse_n ac = 0
+{drain_steps}
+.endc
+"""
+
+
+def _standins(tap):
+    """Series R and C with each tap's admittance at 2 GHz, so that they draw no DC."""
+    omega = 2 * math.pi * FREQUENCY
+    lines = []
+    for port, rail, nodes in (("input", "0", GATE_NODES), ("output", "vdd", DRAIN_NODES)):
+        impedance = 1 / complex(tap[f"{port}_conductance"], omega * tap[f"{port}_capacitance"])
+        resistance, capacitance = impedance.real, -1 / (omega * impedance.imag)
+        for half in ("p", "n"):
+            for node in nodes:
+                lines.append(f"rstandin_{node}_{half} {node}_{half} standin_{node}_{half} {resistance:.6g}")
+                lines.append(f"cstandin_{node}_{half} standin_{node}_{half} {rail} {capacitance:.6g}")
+    return "\n".join(lines)
+
+
+def _injections():
+    return "\n".join(f"iinject{position}_{half} {node}_{half} 0 dc 0 ac 0"
+                     for position, node in enumerate(DRAIN_NODES, 1) for half in ("p", "n"))
+
+
+def _dc_steps():
+    steps = []
+    for position in range(1, 6):
+        steps += [f"alter iinject{position}_p dc = 1m", f"alter iinject{position}_n dc = 1m", "op",
+                  f"let transresistance{position} = ($base - (v(out_p) + v(out_n))/2)/1m",
+                  f"print transresistance{position}",
+                  f"alter iinject{position}_p dc = 0", f"alter iinject{position}_n dc = 0"]
+    return "\n".join(steps)
+
+
+def _gate_steps():
+    return "\n".join(f"let gate{position} = mag(v({node}_p) - v({node}_n))/2\nprint gate{position}"
+                     for position, node in enumerate(GATE_NODES, 1))
+
+
+def _drain_steps():
+    steps = []
+    for position in range(1, 6):
+        steps += [f"alter iinject{position}_p ac = 1", f"alter iinject{position}_n ac = -1",
+                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"let drain{position} = mag(v(out_p) - v(out_n))/2",
+                  f"print drain{position}",
+                  f"alter iinject{position}_p ac = 0", f"alter iinject{position}_n ac = 0"]
+    return "\n".join(steps)
+
+
+def factors(tap):
+    """R_k in ohm and T_k (gate transfer times transimpedance, ohm) for the five positions."""
+    body = BODY.format(standins=_standins(tap), injections=_injections(), root=spice.ROOT,
+                       dc_steps=_dc_steps(), gate_steps=_gate_steps(), drain_steps=_drain_steps(),
+                       frequency=f"{FREQUENCY:g}")
+    log = spice.run_log("model_lines", spice.deck("dtf5 model, loaded lines", body,
+                                                  ["cells/dtf_gate_line.sp", "cells/dtf_drain_line.sp"]))
+    names = [f"{kind}{position}" for kind in ("transresistance", "gate", "drain") for position in range(1, 6)]
+    values = spice.values(log, names)
+    code = spice.values(log, ["term_code"])["term_code"]
+    transresistances = [values[f"transresistance{position}"] for position in range(1, 6)]
+    transfers = [values[f"gate{position}"] * values[f"drain{position}"] for position in range(1, 6)]
+    print(f"model: term code {code:.0f}, R_k " + " ".join(f"{value:.2f}" for value in transresistances)
+          + " ohm, T_k " + " ".join(f"{value:.3f}" for value in transfers) + " ohm")
+    return transresistances, transfers, code

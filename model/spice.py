@@ -1,0 +1,64 @@
+"""ngspice runs for the model, on the sign-off header and netlist of the corner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such (vector|device)|"
+                    r"unable to find definition|cannot (open|alter)|measure .* failed|undefined parameter|"
+                    r"is not available or has zero length", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed or printed no figure."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set; run this through the sign-off command")
+    return value
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def deck(title, body, includes=()):
+    """A whole deck: the corner's header, the listed cells, project files and the body."""
+    lines = [f"* {title}", f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def run_log(name, text):
+    """Run a deck in the run folder and return its log; any ngspice error raises."""
+    path = folder() / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise SpiceError(f"{name}: ngspice failed ({reason.strip()}); see {path.with_suffix('.log')}")
+    return log
+
+
+def every(log, name):
+    """Every value printed as 'name = number', in order."""
+    return [float(value) for value in re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)]
+
+
+def values(log, names):
+    """The last value printed under each name; a name never printed raises."""
+    found = {}
+    for name in names:
+        printed = every(log, name)
+        if not printed:
+            raise SpiceError(f"the run printed no {name}")
+        found[name] = printed[-1]
+    return found
