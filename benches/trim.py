@@ -6,19 +6,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import chip, equations, positions, spice, tap  # noqa: E402
+from model import chip, equations, spice  # noqa: E402
 
 
 def main():
-    block = tap.characterise()
-    transresistances, transfers, _ = positions.factors(block)
+    block, transresistances, transfers = chip.factors()
 
     # Read every tap untrimmed
     steps = [chip.baseline()] + [chip.reading_and_gain(position, "before") for position in chip.TAPS]
     readings, before = chip.taps_measured(chip.session("trim_before", steps), "before")
     targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"])
-    print("trim: readings " + " ".join(f"{value * 1e3:.2f}" for value in readings)
-          + " mV, targets " + " ".join(f"{value * 1e3:.2f}" for value in targets) + " mV")
+    print(f"trim: readings {chip.listed([value * 1e3 for value in readings], '.2f')} mV, "
+          f"targets {chip.listed([value * 1e3 for value in targets], '.2f')} mV")
 
     # Search each trim to its target, then read again
     steps = [chip.baseline()] + [chip.trim_search(position, target) for position, target in zip(chip.TAPS, targets)]
@@ -26,16 +25,12 @@ def main():
     log = chip.session("trim_after", steps)
     _, after = chip.taps_measured(log, "after")
     trims = spice.values(log, [f"trim{position}" for position in chip.TAPS])
-    print("trim: trims " + " ".join(f"{value:.3f}" for value in trims.values()) + " V")
-    print("trim: gain before " + " ".join(f"{value:+.2f}" for value in equations.relative_db(before))
-          + " dB, after " + " ".join(f"{value:+.2f}" for value in equations.relative_db(after)) + " dB")
+    print(f"trim: trims {chip.listed(trims.values(), '.3f')} V")
+    print(f"trim: gain before {chip.listed(equations.relative_db(before))} dB, "
+          f"after {chip.listed(equations.relative_db(after))} dB")
     print(f"spread_before_db = {equations.spread_db(before):.4f}")
     print(f"spread_after_db = {equations.spread_db(after):.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    chip.command("trim", main)

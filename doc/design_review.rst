@@ -77,8 +77,9 @@ the README.
      - high
      - predict sets trims over about +/-1 dB of gain in two different orders across the
        positions and reports the worst error.
-     - predict bench. At tt the error is 0.03 dB with the model's n and 0.8 dB had n been 1
-       (computed from the same run's readings).
+     - predict bench, and the row predict_unequal_taps, which requires the tap currents D_k/R_k to
+       spread by at least 1 dB in each trim pattern. At tt the error is 0.03 dB with the model's n and
+       0.8 dB had n been 1 (computed from the same run's readings).
    * - 9
      - The termination trim has no stated target, and the pin reading includes the four
        inductors' 4 ohm, so a tester and a designer could trim 8 % apart.

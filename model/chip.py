@@ -1,6 +1,8 @@
 """Whole-filter sessions for the DC reading, trim search and 2 GHz gain of each tap."""
 
-from . import spice
+import sys
+
+from . import positions, spice, tap
 
 FREQUENCY = 2e9
 TAPS = range(1, 6)
@@ -59,3 +61,23 @@ def taps_measured(log, label):
     names = [f"{kind}_{label}{tap}" for kind in ("reading", "gain") for tap in TAPS]
     values = spice.values(log, names)
     return [values[f"reading_{label}{tap}"] for tap in TAPS], [values[f"gain_{label}{tap}"] for tap in TAPS]
+
+
+def factors():
+    """The corner's tap figures, R_k and T_k, from the tap block and the loaded lines."""
+    block = tap.characterise()
+    transresistances, transfers, _ = positions.factors(block)
+    return block, transresistances, transfers
+
+
+def listed(values, form="+.2f"):
+    return " ".join(f"{value:{form}}" for value in values)
+
+
+def command(name, main):
+    """Run a command bench, exiting non-zero with the reason when a simulation fails."""
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
