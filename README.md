@@ -26,14 +26,40 @@ and the pulse peak would otherwise arrive about 8 % late per section.
 
 ## Results
 
-Figures from `signoff run signoff/dtf5.toml` (run RUN_NAME), schematic netlists with
-estimated wire loads. Nothing is drawn or extracted yet, so rows that the specification sets
-on the extracted tap are shown on the schematic. Limits are the specification's.
+The figures below are from the run `signoff run signoff/dtf5.toml` of commit e39d076 on
+2026-12-19 (SIGNOFF OPEN), on schematic netlists with estimated wire loads. Nothing is drawn
+or extracted yet, so the rows that the specification sets on the extracted tap are shown on
+the schematic tap. Limits are the specification's, and the last three rows are the
+project's own. A mismatch row gives the worst of its eight samples.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Adjacent tap delay, least (tap_delay_min) | ≥ 45 ps | 48.36 | 48.32 | 46.19 | met |
+| Adjacent tap delay, greatest (tap_delay_max) | ≤ 55 ps | 51.61 | 53.94 | 48.96 | met |
+| Group delay change, code 1 to 7, 1 to 5 GHz (group_delay_shift) | ≤ 3 ps | 0.26 | 0.26 | 0.25 | met, schematic tap |
+| Input S11, 0.5 to 4.5 GHz, every code (input_s11) | ≤ −10 dB | −26.6 | −25.7 | −25.3 | met |
+| Tap 1 correlation, codes 2 to 7 (pulse_correlation) | ≥ 0.9 | 0.99999 | 0.99999 | 0.99999 | met, schematic tap |
+| Gain spread after trim, 8 mismatch samples (trimmed_spread) | ≤ 0.5 dB | 0.060 | 0.071 | 0.102 | met |
+| Gain spread before trim, 8 mismatch samples (untrimmed_spread) | printed | 1.30 | 1.63 | 1.69 | printed |
+| DC reading prediction error (dc_prediction) | ≤ 0.3 dB | 0.029 | 0.033 | 0.030 | met |
+| Supply power (power) | ≤ 45 mW | 22.1 | | | met |
+| Tap 1 S21 at 2 GHz, code 7 (tap_gain) | ≥ −12 dB | −9.08 | | | met |
+| FIR null, 3.6 to 4.4 GHz (fir_null) | ≥ 20 dB | 29.5 | 43.0 | 22.0 | met |
+| Bias start-up settling (bias_startup) | ≤ 5 µs | 0.19 | 0.33 | 0.14 | met |
+| Tap 1 correlation, codes 1 to 7 (pulse_correlation_full, stretch) | ≥ 0.9 | 0.99999 | 0.99999 | 0.99999 | met |
+| Model tap-1 pulse peak error (model_peak) | ≤ 10 % | | | | no bench yet |
+| Decoder bench, reset and flow rows (logic_*, flow_*) | | | | | no bench yet |
+| Code step settling, project's own (code_settling) | ≤ 2 ns | 0.20 | 0.22 | 0.19 | met |
+| Far-end reflection, project's own (far_end_reflection) | ≤ 0.06 | 0.065 | 0.098 | 0.074 | **not met** |
+| Predict tap-current spread, project's own (predict_unequal_taps) | ≥ 1 dB | 3.77 | 4.58 | 3.04 | met |
 
 The rows of the model, the decoder and its flow have no bench yet. Every row and part not met
-or not built is listed in [signoff/pending](signoff/pending), which CI prints.
+or not built is listed in [signoff/pending](signoff/pending), which CI prints. The far-end
+reflection row and its three attempts are explained in `doc/design_notes.rst`.
+
+The same run plants the start-up fault of `tests/faults/startup_disconnected.patch`, a start-up
+device whose drain is left on an unused net, and the startup bench fails it at tt and
+slow_cold. At fast_hot, junction leakage restarts the dead bias within about 1.1 µs.
 
 ## Getting started
 
