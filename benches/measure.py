@@ -106,6 +106,31 @@ def correlation(a, b):
     return float(np.dot(a, b)) / norm
 
 
+
+def projection(pulse, reference):
+    """Amplitude of a pulse along a reference pulse on the same grid, <pulse, reference> / <reference, reference>."""
+    pulse, reference = np.asarray(pulse, float), np.asarray(reference, float)
+    if pulse.shape != reference.shape or pulse.ndim != 1 or len(pulse) < 3:
+        raise MeasureError("pulses must be equal one-dimensional records")
+    if not (np.all(np.isfinite(pulse)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a pulse holds a value that is not finite")
+    energy = float(np.dot(reference, reference))
+    if energy == 0:
+        raise MeasureError("the reference pulse is empty")
+    return float(np.dot(pulse, reference)) / energy
+
+
+def weight_error_lsb(amplitudes, full_code):
+    """Worst |full_code * a_k - k| over the codes given, each a_k relative to the full-code pulse."""
+    if not amplitudes:
+        raise MeasureError("no code amplitudes")
+    worst = 0.0
+    for code, amplitude in amplitudes.items():
+        if not (isinstance(code, int) and 0 < code <= full_code) or not math.isfinite(amplitude):
+            raise MeasureError(f"code {code!r} with amplitude {amplitude!r} is not a code from 1 to {full_code}")
+        worst = max(worst, abs(full_code * amplitude - code))
+    return worst
+
 # Spectra
 
 def group_delay(frequency, real, imaginary):

@@ -56,13 +56,27 @@ def delay():
 
 def corr():
     time, full = pulse("corr_code7.txt")
-    scores = {}
+    scores, amplitudes = {}, {7: 1.0}
     for code in range(1, 7):
         _, output = pulse(f"corr_code{code}.txt")
         scores[code] = measure.correlation(output, full)
-        print(f"corr: code {code} against code 7: {scores[code]:.4f}")
+        amplitudes[code] = measure.projection(output, full)
+        print(f"corr: code {code} against code 7: correlation {scores[code]:.5f}, "
+              f"amplitude {amplitudes[code]:.4f} ({7 * amplitudes[code]:.3f} of 7)")
     report("min_2to7", min(scores[code] for code in range(2, 7)))
     report("min_1to7", min(scores.values()))
+    report("weight_error_lsb", measure.weight_error_lsb(amplitudes, 7))
+
+
+def weights():
+    # Stack real and imaginary parts, so the projection is Re<H_k, H_7> / <H_7, H_7> over the band
+    spectra = {}
+    for code in range(1, 8):
+        _, (real, imaginary) = spectrum(f"weights_code{code}.txt", 2)
+        spectra[code] = np.concatenate([real, imaginary])
+    amplitudes = {code: measure.projection(spectra[code], spectra[7]) for code in range(1, 8)}
+    print("weights: 7 a_k " + " ".join(f"{7 * amplitudes[code]:.3f}" for code in range(1, 8)))
+    report("weight_error_lsb", measure.weight_error_lsb(amplitudes, 7))
 
 
 def gd():
@@ -141,7 +155,7 @@ def reflect():
     report("worst", float(total.max()))
 
 
-BENCHES = {"delay": delay, "corr": corr, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
+BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
 
 
 def main(arguments):

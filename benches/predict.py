@@ -19,11 +19,14 @@ def main():
         steps.append(chip.set_trims(trims))
         steps += [chip.reading_and_gain(position, label) for position in chip.TAPS]
     log = chip.session("predict_chip", steps)
-    worst, least_spread = 0.0, float("inf")
+    worst, worst_linear, least_spread = 0.0, 0.0, float("inf")
     for label in PATTERNS:
         readings, gains = chip.taps_measured(log, label)
         predicted = equations.predicted_gains(readings, transresistances, transfers, block["exponent"])
         error = equations.prediction_error_db(predicted, gains)
+        # the same readings with gain taken proportional to current, to show what the exponent buys
+        linear = equations.predicted_gains(readings, transresistances, transfers, 1.0)
+        worst_linear = max(worst_linear, equations.prediction_error_db(linear, gains))
         print(f"predict: {label} trims, measured spread {equations.spread_db(gains):.2f} dB, "
               f"relative gain {chip.listed(equations.relative_db(gains))} dB, "
               f"predicted {chip.listed(equations.relative_db(predicted))} dB, worst error {error:.3f} dB")
@@ -33,6 +36,7 @@ def main():
         least_spread = min(least_spread, equations.spread_db(currents))
     print(f"current_spread_min_db = {least_spread:.4f}")
     print(f"exponent = {block['exponent']:.4f}")
+    print(f"error_n1_db = {worst_linear:.4f}")
     print(f"error_db = {worst:.4f}")
 
 

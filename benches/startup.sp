@@ -3,41 +3,45 @@
 .param ramp_fast=10n ramp_slow=10u span=6u
 .csparam ramp_fast={ramp_fast} ramp_slow={ramp_slow} span={span}
 
-* tail reference master inputs and steering load
-.subckt bias_load ibias1 ibias2 ibias3 ibias4 ibias5 vcas vss
-XT1 ibias1 ibias1 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XT2 ibias2 ibias2 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XT3 ibias3 ibias3 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XT4 ibias4 ibias4 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XT5 ibias5 ibias5 vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-Csteer vcas vss 1.12p
+* Load each bias copy with five whole taps at code 0, their lines at rest, so the master
+* currents feed the real tail references and vcas charges the real steering drivers.
+.subckt bias_load ibias1 ibias2 ibias3 ibias4 ibias5 vcas trim vdd vss
+XT1 vss vss vdd vdd vss vss vss trim ibias1 vcas vdd vss dtf_tap
+XT2 vss vss vdd vdd vss vss vss trim ibias2 vcas vdd vss dtf_tap
+XT3 vss vss vdd vdd vss vss vss trim ibias3 vcas vdd vss dtf_tap
+XT4 vss vss vdd vdd vss vss vss trim ibias4 vcas vdd vss dtf_tap
+XT5 vss vss vdd vdd vss vss vss trim ibias5 vcas vdd vss dtf_tap
 .ends bias_load
+.include ../cells/dtf_tap.sp
+
+* trim pins at nominal
+Vtrim trim 0 0.6
 
 * Hold a separate copy in its running state with .nodeset. Its operating point is the
 * band centre, so a bias that never starts stays outside the band.
 Vsupply_ref supply_ref 0 {vdd}
 Xref ref1 ref2 ref3 ref4 ref5 vcas_ref supply_ref 0 dtf_bias
 Vmeter_ref ref1 load_ref 0
-Xload_ref load_ref ref2 ref3 ref4 ref5 vcas_ref 0 bias_load
+Xload_ref load_ref ref2 ref3 ref4 ref5 vcas_ref trim supply_ref 0 bias_load
 .nodeset v(xref.ng)=0.6 v(xref.pg)=0.6
 
 * fast supply ramp
 Vsupply_fast supply_fast 0 pwl(0 0 {ramp_fast} {vdd})
 Xfast fast1 fast2 fast3 fast4 fast5 vcas_fast supply_fast 0 dtf_bias
 Vmeter_fast fast1 load_fast 0
-Xload_fast load_fast fast2 fast3 fast4 fast5 vcas_fast 0 bias_load
+Xload_fast load_fast fast2 fast3 fast4 fast5 vcas_fast trim supply_fast 0 bias_load
 
 * slow supply ramp
 Vsupply_slow supply_slow 0 pwl(0 0 {ramp_slow} {vdd})
 Xslow slow1 slow2 slow3 slow4 slow5 vcas_slow supply_slow 0 dtf_bias
 Vmeter_slow slow1 load_slow 0
-Xload_slow load_slow slow2 slow3 slow4 slow5 vcas_slow 0 bias_load
+Xload_slow load_slow slow2 slow3 slow4 slow5 vcas_slow trim supply_slow 0 bias_load
 
 * Start at full supply with both beta-multiplier gates off, released at t = 0.
 Vsupply_zero supply_zero 0 {vdd}
 Xzero zero1 zero2 zero3 zero4 zero5 vcas_zero supply_zero 0 dtf_bias
 Vmeter_zero zero1 load_zero 0
-Xload_zero load_zero zero2 zero3 zero4 zero5 vcas_zero 0 bias_load
+Xload_zero load_zero zero2 zero3 zero4 zero5 vcas_zero trim supply_zero 0 bias_load
 .ic v(xzero.ng)=0 v(xzero.pg)={vdd}
 
 .control

@@ -10,18 +10,10 @@ from model import chip, equations, spice  # noqa: E402
 
 
 def main():
-    block, transresistances, transfers = chip.factors()
-
-    # Read every tap untrimmed
-    steps = [chip.baseline()] + [chip.reading_and_gain(position, "before") for position in chip.TAPS]
-    readings, before = chip.taps_measured(chip.session("trim_before", steps), "before")
-    targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"])
-    print(f"trim: readings {chip.listed([value * 1e3 for value in readings], '.2f')} mV, "
-          f"targets {chip.listed([value * 1e3 for value in targets], '.2f')} mV")
+    _, before, targets = chip.untrimmed_targets()
 
     # Search each trim to its target, then read again
-    steps = [chip.baseline()] + [chip.trim_search(position, target) for position, target in zip(chip.TAPS, targets)]
-    steps += [chip.reading_and_gain(position, "after") for position in chip.TAPS]
+    steps = chip.search_steps(targets) + [chip.reading_and_gain(position, "after") for position in chip.TAPS]
     log = chip.session("trim_after", steps)
     _, after = chip.taps_measured(log, "after")
     trims = spice.values(log, [f"trim{position}" for position in chip.TAPS])

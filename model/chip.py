@@ -2,7 +2,7 @@
 
 import sys
 
-from . import positions, spice, tap
+from . import equations, positions, spice, tap
 
 FREQUENCY = 2e9
 TAPS = range(1, 6)
@@ -61,6 +61,22 @@ def taps_measured(log, label):
     names = [f"{kind}_{label}{tap}" for kind in ("reading", "gain") for tap in TAPS]
     values = spice.values(log, names)
     return [values[f"reading_{label}{tap}"] for tap in TAPS], [values[f"gain_{label}{tap}"] for tap in TAPS]
+
+
+def untrimmed_targets(label="before"):
+    """Read every tap untrimmed and give the readings, the 2 GHz gains and each tap's trim target."""
+    block, transresistances, transfers = factors()
+    steps = [baseline()] + [reading_and_gain(position, label) for position in TAPS]
+    readings, gains = taps_measured(session(f"trim_{label}", steps), label)
+    targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"])
+    print(f"trim: readings {listed([value * 1e3 for value in readings], '.2f')} mV, "
+          f"targets {listed([value * 1e3 for value in targets], '.2f')} mV")
+    return readings, gains, targets
+
+
+def search_steps(targets):
+    """Steps that search every tap's trim to its target, after a fresh baseline."""
+    return [baseline()] + [trim_search(position, target) for position, target in zip(TAPS, targets)]
 
 
 def factors():

@@ -62,3 +62,25 @@ def values(log, names):
             raise SpiceError(f"the run printed no {name}")
         found[name] = printed[-1]
     return found
+
+
+def section(log, marker):
+    """The parts of a log between lines that echo 'marker NAME', by NAME; the part before the first is ''."""
+    parts = re.split(rf"(?m)^{re.escape(marker)}\s+(\S+)\s*$", log)
+    found = {"": parts[0]}
+    for name, text in zip(parts[1::2], parts[2::2]):
+        if name in found:
+            raise SpiceError(f"the run printed {marker} {name} twice")
+        found[name] = text
+    return found
+
+
+def matching(text, pattern):
+    """Every 'name = number' line whose name matches the pattern whole, as a dict; none found raises."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", text):
+        if re.fullmatch(pattern, name, re.I):
+            found[name] = float(value)
+    if not found:
+        raise SpiceError(f"the run printed no value named like {pattern}")
+    return found

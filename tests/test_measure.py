@@ -95,6 +95,70 @@ def test_correlation_refuses():
         measure.correlation(np.ones(10), np.ones(11))
 
 
+
+def code_pulses(weights):
+    """Tap pulses for codes 1 to 7 from the weight of each bit, scaled so that code 7 peaks at 1."""
+    t = np.arange(0, 600 * PS, 1 * PS)
+    shape = gaussian(t, 300 * PS, 80 * PS)
+    full = sum(weights)
+    return {code: shape * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) / full
+            for code in range(1, 8)}
+
+
+def amplitudes_of(pulses):
+    return {code: measure.projection(pulses[code], pulses[7]) for code in range(1, 8)}
+
+
+def test_projection_known_answer():
+    t = np.arange(0, 600 * PS, 1 * PS)
+    reference = gaussian(t, 300 * PS, 80 * PS)
+    odd = gaussian(t, 200 * PS, 80 * PS) - gaussian(t, 400 * PS, 80 * PS)
+    assert measure.projection(0.5 * reference + odd, reference) == pytest.approx(0.5)
+    assert measure.projection(-2 * reference, reference) == pytest.approx(-2.0)
+
+
+def test_projection_refuses():
+    with pytest.raises(MeasureError):
+        measure.projection(np.ones(10), np.zeros(10))
+    with pytest.raises(MeasureError):
+        measure.projection(np.ones(10), np.ones(11))
+    with pytest.raises(MeasureError):
+        measure.projection(np.array([1.0, np.nan, 1.0]), np.ones(3))
+
+
+def test_binary_weights_read_exact():
+    assert measure.weight_error_lsb(amplitudes_of(code_pulses([1, 2, 4])), 7) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("weights", [[4, 2, 1], [1, 4, 2]])
+def test_swapped_bits_read_large(weights):
+    # b0 and b2 swapped gives code 1 the weight of four units, 3 LSB off; b1 and b2 swapped, 2 LSB
+    error = measure.weight_error_lsb(amplitudes_of(code_pulses(weights)), 7)
+    assert error == pytest.approx(3.0 if weights[0] == 4 else 2.0)
+
+
+def test_halved_code_reads_its_error():
+    amplitudes = {code: code / 7 for code in range(1, 8)}
+    amplitudes[4] = 2 / 7
+    assert measure.weight_error_lsb(amplitudes, 7) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_weight_error_takes_worst_either_order(first, second):
+    amplitudes = {1: (1 + first) / 7, 2: (2 - second) / 7, 7: 1.0}
+    assert measure.weight_error_lsb(amplitudes, 7) == pytest.approx(max(first, second))
+
+
+def test_inverted_code_reads_large():
+    amplitudes = {1: -1 / 7, 7: 1.0}
+    assert measure.weight_error_lsb(amplitudes, 7) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("amplitudes", [{}, {0: 0.0}, {8: 1.0}, {3: float("nan")}, {"3": 0.4}])
+def test_weight_error_refuses(amplitudes):
+    with pytest.raises(MeasureError):
+        measure.weight_error_lsb(amplitudes, 7)
+
 def test_on_grid():
     t = np.array([0, 1, 3, 4]) * PS
     grid, y = measure.on_grid(t, t * 2, PS)

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Transconductor drain and drain-line levels with every tap at code 7."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import chip, spice  # noqa: E402
+
+MARKER = "headroom_state"
+LINE_NODES = ["out_p", "out_n"] + [f"xdut.drain{node}_{half}" for node in range(1, 5) for half in ("p", "n")]
+# Schematic units are xtapK.xuJ.sp, the extracted core flattens them to xtap1.xuJ_sp
+SOURCE_NODES = r"xdut\.xtap[1-5]\.xu[1-7][._]s[pn]"
+SWEEP = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+CS_LEAST = 0.3
+LINE_LEAST = 0.8
+
+
+def state(label, pulse):
+    """Operating point with every node printed, and the least level of each drain-line node in a pulse."""
+    steps = [f"echo {MARKER} {label}", "op", "print all"]
+    if pulse:
+        steps.append("tran 2p 900p 0 2p")
+        steps += [f"let low_{index} = vecmin(v({node}))\nprint low_{index}" for index, node in enumerate(LINE_NODES)]
+    return "\n".join(steps)
+
+
+def levels(text, pulse):
+    """(least CS drain, least drain-line DC, least drain-line level in the pulse or None)."""
+    sources = spice.matching(text, SOURCE_NODES)
+    if len(sources) != 5 * 7 * 2:
+        raise spice.SpiceError(f"found {len(sources)} transconductor drains, expected 70")
+    lines = spice.values(text, LINE_NODES)
+    lowest = min(spice.values(text, [f"low_{index}" for index in range(len(LINE_NODES))]).values()) if pulse else None
+    return min(sources.values()), min(lines.values()), lowest
+
+
+def highest_trim(sweep):
+    """The highest common trim at which both budgets still hold, the line's in the pulse, interpolated."""
+    held = None
+    for (trim, (source, _, line)), (following, (next_source, _, next_line)) in zip(sweep, sweep[1:]):
+        margin = min(source - CS_LEAST, line - LINE_LEAST)
+        next_margin = min(next_source - CS_LEAST, next_line - LINE_LEAST)
+        if margin < 0:
+            return held
+        held = following if next_margin >= 0 else trim + (following - trim) * margin / (margin - next_margin)
+        if next_margin < 0:
+            return held
+    return held
+
+
+def main():
+    _, _, targets = chip.untrimmed_targets()
+
+    # Settle the trims, then every tap at code 7
+    steps = chip.search_steps(targets) + [chip.set_code(position, 7) for position in chip.TAPS]
+    steps.append(state("settled", pulse=True))
+    steps.append(chip.set_trims([1.0] * 5))
+    steps.append(state("top", pulse=True))
+    for trim in SWEEP:
+        steps += [chip.set_trims([trim] * 5), state(f"sweep{trim:g}", pulse=True)]
+    log = chip.session("headroom", steps)
+    parts = spice.section(log, MARKER)
+    # the states print every node, trim pins included, so take the search's own figures
+    trims = spice.values(parts[""], [f"trim{position}" for position in chip.TAPS])
+
+    settled = levels(parts["settled"], pulse=True)
+    top = levels(parts["top"], pulse=True)
+    sweep = [(trim, levels(parts[f"sweep{trim:g}"], pulse=True)) for trim in SWEEP]
+    print(f"headroom: settled trims {chip.listed(trims.values(), '.3f')} V")
+    for trim, (source, line, lowest) in sweep:
+        print(f"headroom: all trims at {trim:.1f} V, CS drain {source:.3f} V, drain line {line:.3f} V DC "
+              f"and {lowest:.3f} V in the pulse")
+    highest = highest_trim(sweep)
+    print(f"cs_min_v = {settled[0]:.4f}")
+    print(f"line_dc_min_v = {settled[1]:.4f}")
+    print(f"line_min_v = {settled[2]:.4f}")
+    print(f"cs_min_top_v = {top[0]:.4f}")
+    print(f"line_min_top_v = {top[2]:.4f}")
+    if highest is None:
+        raise ValueError("the budgets do not hold even at the lowest trim of the sweep")
+    print(f"trim_max_v = {highest:.4f}")
+
+
+if __name__ == "__main__":
+    chip.command("headroom", main)

@@ -1,0 +1,54 @@
+"""Log reading of the command benches"""
+
+import pytest
+
+import headroom
+from model import spice
+
+LOG = """Circuit: dtf5 headroom
+headroom_state settled
+xdut.xtap1.xu1_sp = 3.600000e-01
+xdut.xtap2.xu1.sp = 3.550000e-01
+xdut.xtap2.xend1.sp = 1.000000e-03
+out_p = 9.75e-01
+headroom_state top
+xdut.xtap2.xu1.sp = 2.700000e-01
+"""
+
+
+def test_section_splits_at_markers():
+    parts = spice.section(LOG, "headroom_state")
+    assert sorted(parts) == ["", "settled", "top"]
+    assert parts[""].strip() == "Circuit: dtf5 headroom"
+    assert "2.700000e-01" in parts["top"] and "2.700000e-01" not in parts["settled"]
+
+
+def test_section_refuses_repeated_marker():
+    with pytest.raises(spice.SpiceError):
+        spice.section(LOG + "headroom_state top\n", "headroom_state")
+
+
+def test_matching_takes_both_naming_forms_and_skips_dummies():
+    found = spice.matching(spice.section(LOG, "headroom_state")["settled"], headroom.SOURCE_NODES)
+    assert found == {"xdut.xtap1.xu1_sp": pytest.approx(0.36), "xdut.xtap2.xu1.sp": pytest.approx(0.355)}
+
+
+def test_matching_refuses_nothing_found():
+    with pytest.raises(spice.SpiceError):
+        spice.matching("out_p = 0.9\nxdut.xtap1 = garbled\n", headroom.SOURCE_NODES)
+
+
+def sweep(source_cross, line_cross):
+    """CS drain and drain line falling 0.25 V per volt of trim, crossing their budgets where given."""
+    trims = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    return [(trim, (0.3 + 0.25 * (source_cross - trim), 0.0, 0.8 + 0.25 * (line_cross - trim))) for trim in trims]
+
+
+@pytest.mark.parametrize("source_cross, line_cross", [(0.85, 0.65), (0.65, 0.85)])
+def test_highest_trim_takes_the_tighter_budget_either_order(source_cross, line_cross):
+    assert headroom.highest_trim(sweep(source_cross, line_cross)) == pytest.approx(0.65)
+
+
+def test_highest_trim_whole_range_and_none():
+    assert headroom.highest_trim(sweep(2.0, 3.0)) == pytest.approx(1.0)
+    assert headroom.highest_trim(sweep(0.1, 3.0)) is None
