@@ -1,7 +1,7 @@
 # dtf5 build and sign-off
 
 CONFIG := signoff/dtf5.toml
-BENCHES := delay gd s11 corr fir power startup codestep reflect trim predict
+BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom
 PYTHON := python3
 
 .PHONY: all deps pulse test unit signoff pending $(BENCHES)

@@ -10,6 +10,9 @@ import numpy as np
 
 import measure
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
 PS = 1e-12
 BASELINE_END = 100 * PS
 GRID = 0.5 * PS
@@ -138,21 +141,36 @@ def complex_columns(name, count):
     return frequency, [values[2 * index] + 1j * values[2 * index + 1] for index in range(count)]
 
 
-def reflect():
+def reflection_pair(code):
+    """|gamma_g + gamma_d| over the band at one termination code, with each line's figures printed."""
     gammas = {}
     for line in ("gate", "drain"):
-        frequency, (node, following, arriving, leaving) = complex_columns(f"reflect_{line}_inner.txt", 4)
+        frequency, (node, following, arriving, leaving) = complex_columns(f"reflect_{line}_inner_code{code}.txt", 4)
         series, shunt = measure.section(node, following, arriving, leaving)
         bloch = measure.bloch_impedance(series, shunt)
-        _, (end, arriving, termination) = complex_columns(f"reflect_{line}_end.txt", 3)
+        _, (end, arriving, termination) = complex_columns(f"reflect_{line}_end_code{code}.txt", 3)
         gammas[line] = measure.end_reflection(bloch, shunt, end, arriving, termination)
-        print(f"reflect: {line} line Bloch impedance {bloch.real.min():.2f} to {bloch.real.max():.2f} ohm, "
+        print(f"reflect: code {code}, {line} line Bloch impedance {bloch.real.min():.2f} to {bloch.real.max():.2f} ohm, "
               f"termination {termination.real.min():.2f} to {termination.real.max():.2f} ohm, "
               f"|gamma| {np.abs(gammas[line]).min():.4f} to {np.abs(gammas[line]).max():.4f}")
     total = np.abs(gammas["gate"] + gammas["drain"])
-    print(f"reflect: |gamma_g + gamma_d| {total[0]:.4f} at {frequency[0] / 1e9:.1f} GHz, "
-          f"{total[-1]:.4f} at {frequency[-1] / 1e9:.1f} GHz, worst at {frequency[np.argmax(total)] / 1e9:.2f} GHz")
-    report("worst", float(total.max()))
+    print(f"reflect: code {code}, |gamma_g + gamma_d| {total[0]:.4f} at {frequency[0] / 1e9:.1f} GHz, "
+          f"{total[-1]:.4f} at {frequency[-1] / 1e9:.1f} GHz, worst {total.max():.4f} at "
+          f"{frequency[np.argmax(total)] / 1e9:.2f} GHz")
+    return float(total.max())
+
+
+def reflect():
+    log = (folder() / "run.log").read_text() if (folder() / "run.log").is_file() else ""
+    try:
+        trimmed = spice.values(log, ["term_code"])["term_code"]
+    except spice.SpiceError as error:
+        raise measure.MeasureError(f"run.log: {error}") from None
+    worst = {code: reflection_pair(code) for code in range(8)}
+    best = min(worst, key=worst.get)
+    print(f"reflect: trimmed code {trimmed:.0f}, best code in hindsight {best}")
+    report("best_code_worst", worst[best])
+    report("worst", worst[int(trimmed)])
 
 
 BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
