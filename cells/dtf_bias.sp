@@ -37,8 +37,8 @@ XMP6 ibias4 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u 
 XMP7 ibias5 pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * vcas replica
-* Eight mirror units, four times the plan's replica current, so vcas recovers a code step's
-* charge within a few ns. vcas leaves it 0.13 V at tt (140 uA) and 0.06 V at slow_cold
+* Eight mirror units at 160 uA let vcas recover a code step's charge within a few ns, where
+* a 40 uA replica took about 100 ns. vcas leaves it 0.13 V at tt (140 uA) and 0.06 V at slow_cold
 * (72 uA, triode), so XMN4 was sized with this compression in place.
 XMP8 vcas pg vdd vdd sg13_lv_pmos w=128u l=1u ng=64 as=26.6p ad=26.0p ps=168.6u pd=164.0u
 * line cascode scaled to 3.84 um for 160 uA at 41.7 uA/um, source at the CS drain for body effect

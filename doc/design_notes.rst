@@ -44,10 +44,16 @@ Far-end reflection floor
    3. The same termination trimmed to 52 ohm (pin reading 56.02 ohm): 0.065 at tt, 0.098 at
       slow_cold and 0.074 at fast_hot (reflect bench).
 
-   At 1 GHz the inductor loss makes the Bloch impedance capacitive by about Z0/(2Q), so each
-   resistive far end reflects about j/(4Q) and the pair 0.067, whatever the code. At the
-   extreme corners the cap_cmim corner moves the line impedance by about 5 %, which the DC
-   pin reading cannot see. The row stays open (see the design review, case 10).
+   At 1 GHz the inductor loss makes the Bloch impedance capacitive by about Z0/(2Q), so a
+   resistive far end reflects about j/(4Q). This sets the 0.065 at tt, where the trimmed
+   code is also the best one. It is not what holds the row open at the extreme corners. The
+   reflect bench, run at every code (commit 81b1c9b), shows that the DC pin reading picks
+   code 1 at fast_hot (0.074) where code 0 gives 0.059 and meets the row, and code 5 at
+   slow_cold (0.098) where the best code is 7, at the end of the range (0.072). The reading
+   cannot see the cap_cmim corner, which moves the line impedance by about 5 %. A series
+   cap_cmim of about 24 pF in the gate termination removes most of the loss term, but it
+   also removes the DC path that the reading uses. The row stays open (see the design
+   review, case 10).
 
 Whole-line image impedance was not usable
    sqrt(Zopen Zshort) of the whole four-section line jumps near 2.7 GHz, because the end

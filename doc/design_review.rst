@@ -90,13 +90,20 @@ the README.
      - every bench trims the termination first; tests/test_equations.py checks that the
        decks and the model hold the same target.
    * - 10
-     - The loss of a Q of 15 at 2 GHz gives the line a capacitive Bloch impedance, about
-       -j Z0/(2Q(f)), and its mid-shunt image impedance rises from 50 to 53 ohm over the band.
-       No resistive termination then meets |gamma_g + gamma_d| of 0.06 at 1 GHz, because
-       each far end reflects about j/(4Q) and the two add.
+     - Far-end reflection. The first analysis blamed the loss of a Q of 15 alone: the lossy
+       line's Bloch impedance is capacitive by about Z0/(2Q) at 1 GHz, so each resistive far end
+       reflects about j/(4Q) and the pair about 0.067. That is only part of it. A series
+       cap_cmim of about 24 pF in the gate termination, with a 10 kohm rppd keeper to vss,
+       removes most of the loss term (0.032 at tt, first-cut review, case 10), and the code
+       that the DC pin reading picks is not the best one at the extreme corners. At fast_hot
+       the reading picks code 1 (0.074) while code 0 gives 0.059 and meets the row. At
+       slow_cold it picks code 5 (0.098) while the best is code 7 (0.072), at the end of the
+       range. The DC reading cannot see the cap_cmim corner, which moves the line impedance
+       by about 5 %.
      - medium
-     - not fixed. A series capacitor of about L/(Z0 R) = 24 pF in the gate-line termination
-       would cancel the drain line's loss term, but it removes the DC path of the pin
-       reading, so the reading would move to the drain line. This is left for the
-       termination closure at the corners.
-     - reflect bench; the row is pending with its figure.
+     - not fixed. The row stays pending with its three attempts (design notes) until the
+       whole specification is built. A series capacitor in the gate termination removes the
+       DC path of the pin reading, so the reading would have to move to the drain line.
+     - reflect bench, which prints the worst over the band at every termination code beside
+       the trimmed one (best_code_worst), schematic run of commit 81b1c9b at tt,
+       slow_cold and fast_hot.
