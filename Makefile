@@ -4,7 +4,7 @@ CONFIG := signoff/dtf5.toml
 BENCHES := delay gd s11 corr fir power startup codestep reflect trim predict
 PYTHON := python3
 
-.PHONY: all deps pulse test unit signoff pending $(BENCHES)
+.PHONY: all deps pulse test unit signoff pending crossed crossed-runs $(BENCHES)
 
 all: deps $(BENCHES)
 
@@ -29,3 +29,30 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# Crossed corners, outside CI
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_bcs ff_low_bcs ff_low_wcs sf fs
+CROSSED_BENCHES := startup codestep reflect gd fir s11 delay
+CROSSED_JOBS := 3
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner)/seconds))
+
+crossed:
+	rm -rf $(dir $(CROSSED_RUNS))
+	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) crossed-runs
+	$(PYTHON) benches/crossed.py build/crossed --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) \
+		--commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo -modified)
+
+crossed-runs: $(CROSSED_RUNS)
+
+# Time each run and keep its status. signoff empties the folder first, so its output goes beside it.
+build/crossed/%/seconds:
+	@mkdir -p $(@D)
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	echo "crossed: $$bench at $$corner"; \
+	start=$$(date +%s.%N); \
+	signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner -j 1 --out $(@D) > $(@D).log 2>&1; \
+	status=$$?; \
+	echo $$status > $(@D)/status; \
+	awk "BEGIN { printf \"%.1f\\n\", $$(date +%s.%N) - $$start }" > $@; \
+	echo "crossed: $$bench at $$corner done in $$(cat $@) s, exit $$status"
