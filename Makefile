@@ -40,7 +40,7 @@ CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CO
 crossed:
 	rm -rf $(dir $(CROSSED_RUNS))
 	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) crossed-runs
-	$(PYTHON) benches/crossed.py build/crossed --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) \
+	$(PYTHON) benches/crossed.py build/crossed --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) --printed term_code \
 		--commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo -modified)
 
 crossed-runs: $(CROSSED_RUNS)

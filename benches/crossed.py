@@ -79,9 +79,10 @@ def list_table(header, lines):
     return out
 
 
-def collect(folder, benches, corners):
-    """Judged rows and run times of every bench at every corner, and the runs that failed."""
+def collect(folder, benches, corners, printed=()):
+    """Judged rows, chosen printed figures and run times of every bench at every corner, and the runs that failed."""
     table = {}
+    shown = {}
     times = {}
     failures = []
     for bench in benches:
@@ -96,16 +97,26 @@ def collect(folder, benches, corners):
             for name, row in rows.items():
                 entry = table.setdefault((bench, name), {"limit": limit_text(row["limit"], row["unit"]), "runs": {}})
                 entry["runs"][corner] = row
-    return table, times, failures
+
+            # Every bench trims the same way, so a printed figure must agree between benches
+            for name in printed:
+                if name not in figures:
+                    continue
+                seen = shown.setdefault(name, {}).setdefault(corner, figures[name])
+                if seen != figures[name]:
+                    failures.append(f"{name} is {figures[name]:g} in {bench} but {seen:g} in another bench at {corner}")
+    return table, shown, times, failures
 
 
-def render(table, times, benches, corners, commit):
+def render(table, shown, times, benches, corners, commit):
     lines = []
     for (bench, name), entry in table.items():
         netlists = {row["netlist"] for row in entry["runs"].values()}
         label = f"{bench}: {name}" + ("" if netlists == {"schematic"} else " (" + ", ".join(sorted(netlists)) + ")")
         lines.append([label, entry["limit"]] + [cell(entry["runs"][corner]) if corner in entry["runs"] else "failed"
                                                   for corner in corners])
+    for name, values in shown.items():
+        lines.append([f"{name} (printed)", ""] + [f"{values[corner]:.4g}" if corner in values else "none" for corner in corners])
     out = [f"Crossed corners, commit {commit}, schematic unless marked.", ""]
     out += list_table(["Row", "Limit"] + corners, lines)
     out += ["", "Run time of each bench in seconds, one ngspice thread.", ""]
@@ -119,15 +130,16 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--printed", nargs="*", default=[])
     parser.add_argument("--commit", default="unknown")
     arguments = parser.parse_args()
 
-    table, times, failures = collect(arguments.folder, arguments.benches, arguments.corners)
-    text = render(table, times, arguments.benches, arguments.corners, arguments.commit)
+    table, shown, times, failures = collect(arguments.folder, arguments.benches, arguments.corners, arguments.printed)
+    text = render(table, shown, times, arguments.benches, arguments.corners, arguments.commit)
     (arguments.folder / "table.rst").write_text(text)
     print(text)
 
-    # A run with no judged row is a failure, not a blank cell
+    # Count misses, then fail on any run that could not be read
     missed = sum(row["status"] != "met" for entry in table.values() for row in entry["runs"].values())
     print(f"crossed: {missed} rows not met, table in {arguments.folder / 'table.rst'}", file=sys.stderr)
     for failure in failures:

@@ -97,3 +97,16 @@ def test_failed_run_fails_the_table(monkeypatch, tmp_path):
     lines = text.splitlines()
     row = lines.index("   * - s11: input_s11")
     assert lines[row + 2:row + 4] == ["     - -26.5", "     - failed"]
+
+
+def test_printed_figure_agrees_between_benches():
+    table, shown, _, failures = crossed.collect(CASES, ["delay", "s11"], ["sf"], ["term_code"])
+    assert failures == []
+    assert shown == {"term_code": {"sf": 3.0}}
+    assert table["s11", "input_s11"]["runs"]["sf"]["value"] == -26.5012
+
+
+def test_printed_figure_that_differs_fails():
+    _, shown, _, failures = crossed.collect(CASES, ["delay", "s11"], ["ss"], ["term_code"])
+    assert shown == {"term_code": {"ss": 1.0}}
+    assert len(failures) == 1 and "term_code is 2 in s11 but 1" in failures[0]
