@@ -33,7 +33,7 @@ pending:
 # Crossed corners, outside CI
 CROSSED_CONFIG := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_bcs ff_low_bcs ff_low_wcs sf fs
-CROSSED_BENCHES := startup codestep reflect gd fir s11 delay
+CROSSED_BENCHES := startup codestep reflect gd fir s11 delay headroom
 CROSSED_JOBS := 3
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner)/seconds))
 
