@@ -107,3 +107,37 @@ the README.
      - reflect bench, which prints the worst over the band at every termination code beside
        the trimmed one (best_code_worst), schematic run of commit 81b1c9b at tt,
        slow_cold and fast_hot.
+   * - 11
+     - Nothing checked that the code sets the tap weight. With b0 and b2 swapped on the unit
+       row, corr still read 0.99999, because correlation after normalisation cannot see
+       amplitude (first-cut review, case 8).
+     - high
+     - corr prints each code's amplitude a_k, the projection of its pulse on the code-7 pulse,
+       and the row code_weights holds the worst |7 a_k - k| over codes 1 to 7 to 0.25 LSB.
+       The weights bench prints the same figure from the 1 to 5 GHz transfer with eight
+       mismatch samples.
+     - corr bench and the row code_weights at every corner, the weights bench (printed), and
+       tests/test_measure.py, which reads swapped bit weights in both orders as 3 and 2 LSB.
+   * - 12
+     - Headroom had no row. All taps at code 7 with every trim at 0.8 V or 1.0 V put the CS
+       drain under 0.3 V at slow_cold and the drain line under 0.8 V at fast_hot (first-cut
+       review, case 9).
+     - medium
+     - The headroom bench settles the trims as the trim bench does, sets every tap to code 7
+       and prints the least CS drain and the least drain-line level in the pulse, with rows
+       at 0.3 V and 0.8 V. It also prints both at the top of the trim range and the highest
+       common trim at which both still hold, which the README states. The vcas replica was
+       not reworked, because the drain line sets the limit: at 1.0 V of trim every tap
+       steers about 16 mA per half into 25 ohm, which no vcas can recover.
+     - headroom bench, rows headroom_cs and headroom_line at every corner, and the printed
+       rows headroom_cs_top and headroom_line_top.
+   * - 14
+     - The 0.8 dB figure of case 8 (a prediction with n = 1) was printed by no bench, and the
+       start-up bench loaded vcas with an ideal 1.12 pF capacitor in place of the steering
+       drivers (first-cut review, case 12).
+     - low
+     - predict prints error_n1_db from the same readings. The start-up bench loads every bias
+       copy with five dtf_tap blocks at code 0, so the master currents feed real tail
+       references and vcas charges real drivers. No cell comment refers to the plan.
+     - predict bench (printed), startup bench and the row bias_startup at every corner, and
+       the planted start-up fault.
