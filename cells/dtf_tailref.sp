@@ -56,10 +56,4 @@ XCCP gp linep cap_cmim w=25.8u l=25.8u
 * same as the p half
 XCCN gn linen cap_cmim w=25.8u l=25.8u
 
-* bottom plates
-* about 670 um2 of lower plate to substrate
-XCBP linep vss cparasitic c=5f
-* same as the p half
-XCBN linen vss cparasitic c=5f
-
 .ends dtf_tailref

@@ -39,4 +39,9 @@ XCWB1 b1 vss cparasitic c=8f
 XCWB2 b2 vss cparasitic c=8f
 XCWVC vcas vss cparasitic c=20f
 
+* coupling capacitor bottom plates
+* about 670 um2 of lower plate to substrate
+XCBP linep vss cparasitic c=5f
+XCBN linen vss cparasitic c=5f
+
 .ends dtf_tap

@@ -19,24 +19,4 @@ XU7 gp gn dp dn vdd b2 vcas vdd vss dtf_unit
 
 XEND2 vss vss vdd vdd vdd vss vcas vdd vss dtf_unit
 
-* Estimate the routing over a row of nine units, about 110 um, at 0.1 to
-* 0.15 fF/um.
-* gate nodes
-XCWGP gp vss cparasitic c=15f
-XCWGN gn vss cparasitic c=15f
-
-* drain lines
-XCWDP dp vss cparasitic c=15f
-XCWDN dn vss cparasitic c=15f
-
-* ports to the line nodes
-XCWLP linep vss cparasitic c=10f
-XCWLN linen vss cparasitic c=10f
-
-* steering rails
-XCWB0 b0 vss cparasitic c=8f
-XCWB1 b1 vss cparasitic c=8f
-XCWB2 b2 vss cparasitic c=8f
-XCWVC vcas vss cparasitic c=20f
-
 .ends dtf_tapcore
