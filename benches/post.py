@@ -74,6 +74,15 @@ def gd():
     report("shift_ps", measure.worst_shift(delays[1], delays[7]) / PS)
 
 
+def core():
+    delays = {}
+    for code in (1, 7):
+        frequency, (real, imaginary) = spectrum(f"core_code{code}.txt", 2)
+        delays[code] = measure.group_delay(frequency, real, imaginary)
+        print(f"core: code {code} group delay {delays[code].min() / PS:.2f} to {delays[code].max() / PS:.2f} ps")
+    report("gd_shift_ps", measure.worst_shift(delays[1], delays[7]) / PS)
+
+
 def s11():
     worst = -math.inf
     for code in range(8):
@@ -141,7 +150,7 @@ def reflect():
     report("worst", float(total.max()))
 
 
-BENCHES = {"delay": delay, "corr": corr, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
+BENCHES = {"delay": delay, "corr": corr, "gd": gd, "core": core, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
 
 
 def main(arguments):

@@ -84,18 +84,26 @@ def label(cell, name, text, x, y, width=0.2):
 class Mos:
     """A placed kit transistor with its strips, fingers and active area in the parent's um."""
 
-    def __init__(self, cell, kind, w, l, ng, x, y):
+    def __init__(self, cell, kind, w, l, ng, x, y, flip=False):
+        """x, y is the active area's lower left corner; flip mirrors the strips left to right."""
         self.cell = cell
         self.child = pcell(kind, w=w, l=l, ng=ng)
-        place(cell, self.child, x, y)
-        self.x, self.y = x, y
         active = max(shapes_of(self.child, "Activ"), key=lambda b: b.area())
-        self.left, self.bottom = x + active.left, y + active.bottom
-        self.right, self.top = x + active.right, y + active.top
-        strips = {(b.left, b.right) for b in shapes_of(self.child, "Metal1") if b.height() >= active.height() - 1e-6}
-        self.strips = sorted(x + (a + b) / 2 for a, b in strips)
+        width = active.width()
+        if flip:
+            place(cell, self.child, x + width, y, rotation=2, mirror=True)
+        else:
+            place(cell, self.child, x, y)
+
+        def across(a):
+            return x + width - a if flip else x + a
+
+        self.left, self.bottom = x, y
+        self.right, self.top = x + width, y + active.height()
+        strips = {(b.left + b.right) / 2 for b in shapes_of(self.child, "Metal1") if b.height() >= active.height() - 1e-6}
+        self.strips = [across(a) for a in sorted(strips, reverse=flip)]
         fingers = {(b.left, b.right) for b in shapes_of(self.child, "GatPoly")}
-        self.fingers = sorted((x + a, x + b) for a, b in fingers)
+        self.fingers = sorted(tuple(sorted((across(a), across(b)))) for a, b in fingers)
         self.centre = (self.left + self.right) / 2
 
     def gate(self, side, metal=None):
@@ -278,12 +286,251 @@ def unit_row(top, x0, y0):
     return x_end
 
 
+# Tail reference
+
+CHANNEL = {"vdd": -0.6, "vss": -1.2, "ref": -1.8, "drain_mid": -2.4, "drain_trim": -3.0,
+           "source_mid": -3.6, "source_trim": -4.2, "mid": -4.8}
+TAIL_AXIS = 11.0
+RAIL_PITCH = 0.6
+GAP = 0.7
+
+
+class Channel:
+    """Metal3 verticals left of the tail that join each net's rails, one column a net."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.taps = {net: [] for net in CHANNEL}
+
+    def tap(self, net, y, metal="Metal2"):
+        self.taps[net].append((y, metal))
+
+    def draw(self):
+        for net, taps in self.taps.items():
+            if not taps:
+                continue
+            x = CHANNEL[net]
+            heights = [y for y, _ in taps]
+            vwire(self.cell, "Metal3", x, min(heights) - 0.2, max(heights) + 0.2, 0.3)
+            for y, metal in taps:
+                if metal == "Metal4":
+                    via(self.cell, x, y, "Metal3", "Metal4")
+                else:
+                    via(self.cell, x, y, metal, "Metal3", vertical=metal == "Metal1")
+
+
+def band(cell, channel, y_top, devices, below, above, tie):
+    """A row of transistors centred on the tail axis between its gate rails and its drain rails.
+
+    devices are (kind, w, l, ng, flip, strip nets, gate net). Gate rails run above the row and
+    source and drain rails below it, all on Metal2; the tie strip lies under the lowest rail
+    and takes the strips of its own net. Returns the band's lower edge and the placed devices.
+    """
+    widths = [max(shapes_of(pcell(kind, w=w, l=l, ng=ng), "Activ"), key=lambda b: b.area()).width()
+              for kind, w, l, ng, *_ in devices]
+    heights = [float(w[:-1]) / ng for _, w, _, ng, *_ in devices]
+    total = sum(widths) + GAP * (len(devices) - 1)
+    x = TAIL_AXIS - total / 2
+    gate_rails = {net: y_top - 0.15 - RAIL_PITCH * index for index, net in enumerate(above)}
+    active_bottom = y_top - RAIL_PITCH * len(above) - 0.75 - max(heights)
+    rails = {net: active_bottom - 0.6 - RAIL_PITCH * index for index, net in enumerate(below)}
+    tie_net, tie_kind = tie
+    tie_bottom = active_bottom - 0.75 - RAIL_PITCH * len(below) - (1.0 if tie_kind == "ntap1" else 0.78)
+    tie_middle = tie_bottom + (0.5 if tie_kind == "ntap1" else 0.39)
+    right = {}
+    placed = []
+    for (kind, w, l, ng, flip, nets, gate), width in zip(devices, widths):
+        device = Mos(cell, kind, w, l, ng, x, active_bottom, flip=flip)
+        placed.append(device)
+        for strip, net in zip(device.strips, nets):
+            if net == tie_net:
+                vwire(cell, "Metal1", strip, tie_middle, active_bottom, 0.16)
+            elif net in rails:
+                vwire(cell, "Metal1", strip, rails[net] - 0.15, active_bottom, 0.16)
+                via(cell, strip, rails[net], "Metal1", "Metal2", vertical=True)
+                right[net] = max(right.get(net, -1e9), strip + 0.15)
+        bar = device.gate("top")
+        if gate in gate_rails:
+            vwire(cell, "Metal1", device.centre, bar, gate_rails[gate] + 0.15, 0.26)
+            via(cell, device.centre, gate_rails[gate], "Metal1", "Metal2")
+            right[("gate", gate)] = max(right.get(("gate", gate), -1e9), device.centre + 0.2)
+        x += width + GAP
+
+    # rails out to the channel
+    for net, y in rails.items():
+        hwire(cell, "Metal2", CHANNEL[net] - 0.15, right[net], y, 0.3)
+        channel.tap(net, y)
+    for net, y in gate_rails.items():
+        if net in CHANNEL:
+            hwire(cell, "Metal2", CHANNEL[net] - 0.15, right[("gate", net)], y, 0.3)
+            channel.tap(net, y)
+        else:
+            hwire(cell, "Metal2", CHANNEL["mid"] - 0.6, right[("gate", net)], y, 0.3)
+
+    # tie strip along the band, joined to the channel on Metal1
+    left_edge, right_edge = placed[0].left - 0.6, placed[-1].right + 0.6
+    length = right_edge - left_edge
+    place(cell, pcell(tie_kind, w=f"{length:.2f}u", l="1u" if tie_kind == "ntap1" else "0.78u"),
+          left_edge, tie_bottom)
+    hwire(cell, "Metal1", CHANNEL[tie_net] - 0.15, right_edge, tie_middle, 0.6)
+    channel.tap(tie_net, tie_middle, "Metal1")
+    if tie_kind == "ntap1":
+        box(cell, "NWell", left_edge - 0.4, tie_bottom - 0.4, right_edge + 0.4, y_top - RAIL_PITCH * len(above) - 0.2)
+    return tie_bottom - 0.5, placed, gate_rails
+
+
+def tail(top, channel):
+    """Tail reference bands under the left of the row; returns where the lowest band ends."""
+    # mirror pMOS, the trim side's nine units around the pair's loads
+    pmos = []
+    for index, role in enumerate("OOOOAOBOOOO"):
+        drain = {"O": "ref", "A": "drain_mid", "B": "drain_trim"}[role]
+        gate = "drain_mid" if role == "A" else "drain_trim"
+        pmos.append(("pmos", "4u", "0.5u", 1, index > 5, ("vdd", drain), gate))
+    y, _, _ = band(top, channel, -1.6, pmos, ["ref", "drain_mid", "drain_trim"], ["drain_trim", "drain_mid"],
+                   ("vdd", "ntap1"))
+
+    # trim pair, ABBA, and the reference device
+    pair = [("nmos", "5u", "0.5u", 1, False, ("source_mid", "drain_mid"), "mid"),
+            ("nmos", "5u", "0.5u", 1, True, ("drain_trim", "source_trim"), "trim"),
+            ("nmos", "5u", "0.5u", 1, False, ("source_trim", "drain_trim"), "trim"),
+            ("nmos", "5u", "0.5u", 1, True, ("drain_mid", "source_mid"), "mid"),
+            ("nmos", "1.85u", "0.13u", 1, False, ("vss", "ref"), "ref")]
+    y, _, gate_rails = band(top, channel, y - 0.3, pair,
+                            ["source_mid", "source_trim", "drain_mid", "drain_trim", "ref"],
+                            ["mid", "trim", "ref"], ("vss", "ptap1"))
+    label(top, "Metal2", "trim", CHANNEL["mid"] - 0.45, gate_rails["trim"])
+
+    # sinks: master input split around the two tail sinks
+    sinks = [("nmos", "2u", "2u", 2, False, ("vss", "ibias", "vss"), "ibias"),
+             ("nmos", "1u", "2u", 1, False, ("vss", "source_mid"), "ibias"),
+             ("nmos", "1u", "2u", 1, True, ("source_trim", "vss"), "ibias"),
+             ("nmos", "2u", "2u", 2, False, ("vss", "ibias", "vss"), "ibias")]
+    y_top = y - 0.3
+    y, placed, _ = band(top, channel, y_top, sinks, ["source_mid", "source_trim"], [], ("vss", "ptap1"))
+    bar = placed[0].top + 0.33
+    hwire(top, "Metal1", placed[0].fingers[0][0], placed[-1].fingers[-1][1], bar, 0.26)
+    for device in (placed[0], placed[-1]):
+        vwire(top, "Metal1", device.strips[1], device.top, bar, 0.16)
+    hwire(top, "Metal1", CHANNEL["mid"] - 0.6, placed[0].fingers[0][0], bar, 0.26)
+    label(top, "Metal1", "ibias", CHANNEL["mid"] - 0.45, bar)
+    return y
+
+
+# Resistors and capacitors
+
+def resistor_across(cell, length, x_left, y):
+    """rppd lying along x with its body from x_left, y to x_left + length, y + 0.5; returns the end pads' x."""
+    place(cell, pcell("rppd", w="0.5u", l=f"{length}u", b=0), x_left, y + 0.5, rotation=3)
+    return x_left - 0.28, x_left + length + 0.28
+
+
+def resistor_up(cell, length, x, y_bottom):
+    """rppd standing along y from y_bottom; returns the end pads' y."""
+    place(cell, pcell("rppd", w="0.5u", l=f"{length}u", b=0), x, y_bottom)
+    return y_bottom - 0.28, y_bottom + length + 0.28
+
+
+def plate_via(cell, x, y):
+    """Stack from a Metal2 rail up to a TopMetal1 plate tab, drawn by hand above Metal4."""
+    via(cell, x, y, "Metal2", "Metal4")
+    for metal, cut in (("Metal4", "Via4"),):
+        box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Metal5", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# Core floorplan
+
+Y_RB = -30.0
+Y_RD = {"XRDG": -32.0, "XRDH": -34.0, "XRDL": -36.0}
+X_RD = 0.5
+X_RB = {"gp": 40.0, "gn": 42.0}
+CAPS = {"gp": (53.6, 1.5, "linep"), "gn": (81.6, 2.15, "linen")}
+CAP_Y, CAP = -27.9, 25.8
+X_VSS, X_VDD = 119.6, 120.4
+
+
 def build():
     top = layout.create_cell("dtf_tapcore")
-    unit_row(top, 0.0, 0.0)
+    x_end = unit_row(top, 0.0, 0.0)
+    channel = Channel(top)
+    tail(top, channel)
+
+    # gate bias resistors from the reference to each half's gate rail
+    for net, x in X_RB.items():
+        lower, upper = resistor_up(top, 19.4, x, Y_RB)
+        centre = x + 0.25
+        via(top, centre, upper, "Metal1", "Metal3")
+        vwire(top, "Metal3", centre, upper - 0.15, Y_GP if net == "gp" else Y_GN, 0.3)
+        via(top, centre, Y_GP if net == "gp" else Y_GN, "Metal2", "Metal3")
+        via(top, centre, lower, "Metal1", "Metal2")
+    hwire(top, "Metal2", CHANNEL["ref"] - 0.15, X_RB["gn"] + 0.4, Y_RB - 0.28, 0.3)
+    channel.tap("ref", Y_RB - 0.28)
+
+    # Lay the long mid-supply and trim-slope resistors along the bottom edge. Their mid
+    # and source ends meet the channel on the left, the supply ends the straps on the right.
+    ends = {}
+    for name, length in (("XRDG", 92.3), ("XRDH", 117.9), ("XRDL", 117.9)):
+        ends[name] = resistor_across(top, length, X_RD, Y_RD[name])
+    for name, net in (("XRDG", "source_mid"), ("XRDH", "mid"), ("XRDL", "mid")):
+        y = Y_RD[name] + 0.25
+        via(top, ends[name][0], y, "Metal1", "Metal2", vertical=True)
+        hwire(top, "Metal2", CHANNEL[net] - 0.15, ends[name][0] + 0.1, y, 0.3)
+        channel.tap(net, y)
+    y_return = Y_RD["XRDG"] - 0.75
+    x = ends["XRDG"][1]
+    via(top, x, Y_RD["XRDG"] + 0.25, "Metal1", "Metal2", vertical=True)
+    vwire(top, "Metal2", x, y_return - 0.15, Y_RD["XRDG"] + 0.4, 0.3)
+    hwire(top, "Metal2", CHANNEL["source_trim"] - 0.15, x + 0.15, y_return, 0.3)
+    channel.tap("source_trim", y_return)
+    for name, strap, upper in (("XRDH", X_VDD, "Metal4"), ("XRDL", X_VSS, "Metal3")):
+        y = Y_RD[name] + 0.25
+        via(top, ends[name][1], y, "Metal1", "Metal2", vertical=True)
+        hwire(top, "Metal2", ends[name][1] - 0.1, strap + 0.25, y, 0.3)
+        via(top, strap, y, "Metal2", upper)
+
+    # supply straps at the right end
+    vwire(top, "Metal3", X_VSS, Y_RD["XRDL"], Y_B["vss"] + 0.2, 0.3)
+    for y, metal, width in ((0.39, "Metal1", 0.6), (Y_PTAP2 + 0.39, "Metal1", 0.6), (Y_B["vss"], "Metal2", 0.4)):
+        hwire(top, metal, x_end - 0.5, X_VSS + 0.3, y, width)
+        via(top, X_VSS, y, metal, "Metal3", vertical=metal == "Metal1")
+    vwire(top, "Metal4", X_VDD, Y_RD["XRDH"], Y_NTAP + 0.8, 0.3)
+    hwire(top, "Metal4", x_end - 0.5, X_VDD + 0.15, Y_DUM, 0.5)
+    hwire(top, "Metal1", x_end - 0.5, X_VDD + 0.3, Y_NTAP + 0.5, 0.8)
+    via(top, X_VDD, Y_NTAP + 0.5, "Metal1", "Metal4", vertical=True)
+
+    # supplies into the channel on the left
+    hwire(top, "Metal1", CHANNEL["vss"] - 0.15, 0.5, 0.39, 0.6)
+    channel.tap("vss", 0.39, "Metal1")
+    hwire(top, "Metal1", CHANNEL["vdd"] - 0.15, 0.5, Y_NTAP + 0.5, 0.8)
+    channel.tap("vdd", Y_NTAP + 0.5, "Metal1")
+    channel.draw()
+
+    # Mirror the coupling capacitors about their common edge, each top plate taken up
+    # by a TopMetal1 tab to its own half's gate rail.
+    for net, (x, rail, port) in CAPS.items():
+        place(top, pcell("cmim", w=f"{CAP}u", l=f"{CAP}u"), x, CAP_Y)
+        centre = x + CAP / 2
+        box(top, "TopMetal1", centre - 1.0, CAP_Y + CAP - 1.0, centre + 1.0, rail + 0.7)
+        plate_via(top, centre, rail)
+    label(top, "Metal5", "linep", CAPS["gp"][0] - 0.3, CAP_Y - 0.3)
+    label(top, "Metal5", "linen", CAPS["gn"][0] + CAP + 0.3, CAP_Y - 0.3)
+
+    # ports at the row's right end
+    for name in ("dp", "dn"):
+        label(top, "Metal4", name, x_end - 0.5, RAILS[name][1])
+    for name in ("b0", "b1", "b2"):
+        label(top, "Metal2", name, x_end - 0.5, RAILS[name][1])
+    label(top, "Metal1", "vcas", x_end - 0.5, Y_VCAS)
+    label(top, "Metal3", "vss", X_VSS, Y_PTAP2 - 2.0)
+    label(top, "Metal4", "vdd", X_VDD, Y_PTAP2 - 2.0)
+
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"dtf_tapcore: wrote {OUTPUT}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    bounds = top.dbbox()
+    print(f"dtf_tapcore: wrote {OUTPUT}, {bounds.width():.2f} x {bounds.height():.2f} um")
 
 
 if __name__ == "__main__":
