@@ -65,12 +65,21 @@ def vwire(cell, name, x, y1, y2, width):
 
 def via(cell, x, y, bottom, top, vertical=False):
     """Stack of single vias from bottom to top metal, pads long in x unless vertical."""
+    across, along = (0.3, 0.5) if vertical else (0.5, 0.3)
+    if top == "Metal5":
+        # the kit's stack stops at Metal4, so the last cut is drawn by hand
+        box(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(cell, "Metal5", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+        if bottom == "Metal4":
+            box(cell, "Metal4", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+            return
+        top = "Metal4"
+        box(cell, "Metal4", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
     stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
     place(cell, stack, x, y, rotation=1 if vertical else 0)
 
     # Widen the pads between the ends to the Metal2 and Metal3 minimum area.
     for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
-        across, along = (0.3, 0.5) if vertical else (0.5, 0.3)
         box(cell, metal, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
 
 
@@ -141,10 +150,10 @@ class Mos:
 
 UNIT = 12.0
 HALF = UNIT / 2
-Y_GP, Y_GN = 1.5, 2.15
+Y_GP, Y_GN = 1.3, 2.45
 Y_CS, Y_CASCODE = 3.2, 9.0
 Y_SOURCE = 9.3
-Y_DP, Y_DN, Y_DUM = 10.05, 10.85, 11.65
+Y_DP, Y_DUM, Y_DN = 10.05, 10.85, 11.65
 Y_NEUTRAL, Y_LINE, Y_DUMMY = 13.05, 13.6, 14.15
 Y_INV_N, Y_PTAP2, Y_INV_P = 15.0, 17.4, 19.4
 Y_VCAS, Y_NTAP = 22.4, 23.0
@@ -248,10 +257,13 @@ def unit_cell():
 # Unit row
 
 ROW = ["end", "b2", "b1", "b2", "b0", "b2", "b1", "b2", "end"]
-RAILS = {"gp": ("Metal2", Y_GP, 0.4), "gn": ("Metal2", Y_GN, 0.4),
-         "dp": ("Metal4", Y_DP, 0.5), "dn": ("Metal4", Y_DN, 0.5), "dum": ("Metal4", Y_DUM, 0.5),
-         "b0": ("Metal2", Y_B["b0"], 0.4), "b1": ("Metal2", Y_B["b1"], 0.4),
-         "b2": ("Metal2", Y_B["b2"], 0.4), "bvss": ("Metal2", Y_B["vss"], 0.4)}
+# Narrow line rails with the vdd rail between them on a lower metal, so each line sees the
+# same neighbours and little of the other.
+RAILS = {"gp": ("Metal2", Y_GP, 0.3, "inner"), "gn": ("Metal2", Y_GN, 0.3, "inner"),
+         "dp": ("Metal5", Y_DP, 0.3, "right"), "dn": ("Metal5", Y_DN, 0.3, "right"),
+         "dum": ("Metal3", Y_DUM, 0.4, "all"),
+         "b0": ("Metal2", Y_B["b0"], 0.4, "all"), "b1": ("Metal2", Y_B["b1"], 0.4, "all"),
+         "b2": ("Metal2", Y_B["b2"], 0.4, "all"), "bvss": ("Metal2", Y_B["vss"], 0.4, "all")}
 
 
 def unit_row(top, x0, y0):
@@ -266,7 +278,7 @@ def unit_row(top, x0, y0):
             for half in ("p", "n"):
                 vwire(top, "Metal1", x + pins[f"gate_{half}"], y0 + 0.6, y0 + Y_GP, 0.26)
                 for name, centre in pins[f"drain_{half}"].items():
-                    via(top, x + centre, y0 + Y_DUM, "Metal1", "Metal4", vertical=True)
+                    via(top, x + centre, y0 + Y_DUM, "Metal1", "Metal3", vertical=True)
             via(top, x + pins["bit"], y0 + Y_B["vss"], "Metal2", "Metal3")
             continue
         via(top, x + pins["gate_p"], y0 + Y_GP, "Metal1", "Metal2")
@@ -275,14 +287,16 @@ def unit_row(top, x0, y0):
         drains = {("p", "l"): Y_DP, ("p", "n"): Y_DN, ("p", "d"): Y_DUM,
                   ("n", "l"): Y_DN, ("n", "n"): Y_DP, ("n", "d"): Y_DUM}
         for (half, name), y in drains.items():
-            via(top, x + pins[f"drain_{half}"][name], y0 + y, "Metal1", "Metal4", vertical=True)
+            upper = "Metal3" if y == Y_DUM else "Metal5"
+            via(top, x + pins[f"drain_{half}"][name], y0 + y, "Metal1", upper, vertical=True)
         via(top, x + pins["bit"], y0 + Y_B[role], "Metal2", "Metal3")
 
     # one well tie along the row, since separate ties would break the buried layer's spacing
     place(top, pcell("ntap1", w=f"{x_end - x0 - 0.8:.2f}u", l="1u"), x0 + 0.4, y0 + Y_NTAP)
 
-    for name, (metal, y, width) in RAILS.items():
-        hwire(top, metal, x0, x_end, y0 + y, width)
+    spans = {"all": (x0, x_end), "inner": (x0 + UNIT, x_end - UNIT), "right": (x0 + UNIT, x_end)}
+    for name, (metal, y, width, span) in RAILS.items():
+        hwire(top, metal, *spans[span], y0 + y, width)
     return x_end
 
 
@@ -447,7 +461,7 @@ Y_RB = -30.0
 Y_RD = {"XRDG": -32.0, "XRDH": -34.0, "XRDL": -36.0}
 X_RD = 0.5
 X_RB = {"gp": 40.0, "gn": 42.0}
-CAPS = {"gp": (53.6, 1.5, "linep"), "gn": (81.6, 2.15, "linen")}
+CAPS = {"gp": (53.6, Y_GP, "linep"), "gn": (81.6, Y_GN, "linen")}
 CAP_Y, CAP = -27.9, 25.8
 X_VSS, X_VDD = 119.6, 120.4
 
@@ -497,7 +511,9 @@ def build():
         hwire(top, metal, x_end - 0.5, X_VSS + 0.3, y, width)
         via(top, X_VSS, y, metal, "Metal3", vertical=metal == "Metal1")
     vwire(top, "Metal4", X_VDD, Y_RD["XRDH"], Y_NTAP + 0.8, 0.3)
-    hwire(top, "Metal4", x_end - 0.5, X_VDD + 0.15, Y_DUM, 0.5)
+    hwire(top, "Metal3", x_end - 0.5, X_VSS - 0.5, Y_DUM, 0.4)
+    via(top, X_VSS - 0.6, Y_DUM, "Metal3", "Metal4")
+    hwire(top, "Metal4", X_VSS - 0.8, X_VDD + 0.15, Y_DUM, 0.4)
     hwire(top, "Metal1", x_end - 0.5, X_VDD + 0.3, Y_NTAP + 0.5, 0.8)
     via(top, X_VDD, Y_NTAP + 0.5, "Metal1", "Metal4", vertical=True)
 
@@ -520,7 +536,7 @@ def build():
 
     # ports at the row's right end
     for name in ("dp", "dn"):
-        label(top, "Metal4", name, x_end - 0.5, RAILS[name][1])
+        label(top, "Metal5", name, x_end - 0.5, RAILS[name][1])
     for name in ("b0", "b1", "b2"):
         label(top, "Metal2", name, x_end - 0.5, RAILS[name][1])
     label(top, "Metal1", "vcas", x_end - 0.5, Y_VCAS)
