@@ -66,21 +66,24 @@ def vwire(cell, name, x, y1, y2, width):
 def via(cell, x, y, bottom, top, vertical=False):
     """Stack of single vias from bottom to top metal, pads long in x unless vertical."""
     across, along = (0.3, 0.5) if vertical else (0.5, 0.3)
+
+    def pad(metal):
+        box(cell, metal, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+
+    # Draw the last cut up to Metal5 by hand, since the kit's stack stops at Metal4.
     if top == "Metal5":
-        # the kit's stack stops at Metal4, so the last cut is drawn by hand
         box(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box(cell, "Metal5", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+        pad("Metal5")
+        pad("Metal4")
         if bottom == "Metal4":
-            box(cell, "Metal4", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
             return
         top = "Metal4"
-        box(cell, "Metal4", x - across / 2, y - along / 2, x + across / 2, y + along / 2)
     stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
     place(cell, stack, x, y, rotation=1 if vertical else 0)
 
     # Widen the pads between the ends to the Metal2 and Metal3 minimum area.
     for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
-        box(cell, metal, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+        pad(metal)
 
 
 def label(cell, name, text, x, y, width=0.2):
@@ -149,7 +152,6 @@ class Mos:
 # Unit cell geometry, um from the unit's lower left corner
 
 UNIT = 12.0
-HALF = UNIT / 2
 Y_GP, Y_GN = 1.3, 2.45
 Y_CS, Y_CASCODE = 3.2, 9.0
 Y_SOURCE = 9.3
@@ -159,7 +161,6 @@ Y_INV_N, Y_PTAP2, Y_INV_P = 15.0, 17.4, 19.4
 Y_VCAS, Y_NTAP = 22.4, 23.0
 NWELL = (18.6, 24.3)
 Y_B = {"b0": 24.9, "b1": 25.55, "b2": 26.2, "vss": 26.85}
-TOP = 27.3
 CASCODE_X = {"n": 0.3, "d": 2.22, "l": 4.14}
 INVERTER_X = [1.0, 4.7, 8.4]
 
@@ -182,21 +183,23 @@ def unit_cell():
     box(cell, "Metal1", 0, Y_NTAP + 0.1, UNIT, Y_NTAP + 0.9)
     hwire(cell, "Metal1", 0, UNIT, Y_VCAS, 0.4)
 
-    for half, sign in (("p", 1), ("n", -1)):
+    for half in ("p", "n"):
         def at(x, width=1.32):
             return x if half == "p" else mirror_x(x, width)
 
-        # transconductor, gate tapped below, sources down to the ties
-        source = Mos(cell, "nmos", "10u", "0.13u", 2, at(2.22), Y_CS)
-        source.gate("bottom", metal=(source.left + 0.43, source.left + 0.89))
-        vwire(cell, "Metal1", source.centre, Y_GP - 0.3, Y_CS - 0.2, 0.26)
+        # Tap the transconductor's gate below it with a Metal1 bar narrow enough
+        # to let its sources pass down to the ties.
+        gm = Mos(cell, "nmos", "10u", "0.13u", 2, at(2.22), Y_CS)
+        gm.gate("bottom", metal=(gm.left + 0.43, gm.left + 0.89))
+        vwire(cell, "Metal1", gm.centre, Y_GP - 0.3, Y_CS - 0.2, 0.26)
         for strip in (0, 2):
-            source.extend(strip, 0.6)
-        pins[f"gate_{half}"] = source.centre
+            gm.extend(strip, 0.6)
+        pins[f"gate_{half}"] = gm.centre
 
         # cascode node up to the stacks' sources
-        via(cell, source.strips[1], Y_CS + 4.7, "Metal1", "Metal2", vertical=True)
-        vwire(cell, "Metal2", source.strips[1], Y_CS + 4.55, Y_SOURCE, 0.3)
+        via(cell, gm.strips[1], Y_CS + 4.7, "Metal1", "Metal2", vertical=True)
+        vwire(cell, "Metal2", gm.strips[1], Y_CS + 4.55, Y_SOURCE, 0.3)
+        # line, dummy and neutralising cascodes, gates up to the steering lines
         stacks = {}
         for name, x in CASCODE_X.items():
             device = Mos(cell, "nmos", "6u", "0.13u", 2, at(x), Y_CASCODE)
@@ -338,7 +341,8 @@ def band(cell, channel, y_top, devices, below, above, tie):
 
     devices are (kind, w, l, ng, flip, strip nets, gate net). Gate rails run above the row and
     source and drain rails below it, all on Metal2; the tie strip lies under the lowest rail
-    and takes the strips of its own net. Returns the band's lower edge and the placed devices.
+    and takes the strips of its own net. Returns the band's lower edge, the placed devices
+    and the gate rails.
     """
     widths = [max(shapes_of(pcell(kind, w=w, l=l, ng=ng), "Activ"), key=lambda b: b.area()).width()
               for kind, w, l, ng, *_ in devices]
