@@ -19,29 +19,33 @@ XU7 gp gn dp dn vdd b2 vcas vdd vss dtf_unit
 
 XEND2 vss vss vdd vdd vdd vss vcas vdd vss dtf_unit
 
-* Estimate the routing over a row of nine units, about 110 um, at 0.1 to
-* 0.15 fF/um.
-* gate nodes
-XCWGP gp vss cparasitic c=15f
-XCWGN gn vss cparasitic c=15f
+* Wire loads from the extraction of the drawn dtf_tapcore in the run
+* signoff run signoff/dtf_tapcore.toml of commit 5579d76: each net's wiring
+* capacitance with the p and n halves averaged, and the couplings between the
+* halves kept as loads of their own because a differential signal sees them twice.
+* gate nodes, rails and bias resistor taps
+XCWGP gp vss cparasitic c=18.4f
+XCWGN gn vss cparasitic c=18.4f
+XCWGG gp gn cparasitic c=6.3f
 
-* drain lines
-XCWDP dp vss cparasitic c=15f
-XCWDN dn vss cparasitic c=15f
+* drain lines, the drain strips' coupling to the cascode nodes included
+XCWDP dp vss cparasitic c=16.9f
+XCWDN dn vss cparasitic c=16.9f
+XCWDD dp dn cparasitic c=4.1f
 
-* ports to the line nodes
-XCWLP linep vss cparasitic c=10f
-XCWLN linen vss cparasitic c=10f
+* ports to the line nodes, outside the plates
+XCWLP linep vss cparasitic c=2.0f
+XCWLN linen vss cparasitic c=2.0f
+XCWLL linep linen cparasitic c=1.4f
+
+* coupling capacitor bottom plates to substrate
+XCBP linep vss cparasitic c=7.5f
+XCBN linen vss cparasitic c=7.5f
 
 * steering rails
-XCWB0 b0 vss cparasitic c=8f
-XCWB1 b1 vss cparasitic c=8f
-XCWB2 b2 vss cparasitic c=8f
-XCWVC vcas vss cparasitic c=20f
-
-* coupling capacitor bottom plates
-* about 670 um2 of lower plate to substrate
-XCBP linep vss cparasitic c=5f
-XCBN linen vss cparasitic c=5f
+XCWB0 b0 vss cparasitic c=28.9f
+XCWB1 b1 vss cparasitic c=47.4f
+XCWB2 b2 vss cparasitic c=52.7f
+XCWVC vcas vss cparasitic c=70.5f
 
 .ends dtf_tap
