@@ -1,6 +1,4 @@
 # dtf_tapcore layout picture
-#
-# Run with: klayout -zz -r layout/plot.py
 
 import os
 import struct
