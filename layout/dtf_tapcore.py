@@ -450,11 +450,8 @@ def resistor_up(cell, length, x, y_bottom):
 
 
 def plate_via(cell, x, y):
-    """Stack from a Metal2 rail up to a TopMetal1 plate tab, drawn by hand above Metal4."""
-    via(cell, x, y, "Metal2", "Metal4")
-    for metal, cut in (("Metal4", "Via4"),):
-        box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    """Stack from a Metal2 rail up to a TopMetal1 plate tab."""
+    via(cell, x, y, "Metal2", "Metal5")
     box(cell, "Metal5", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
     box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
@@ -465,7 +462,7 @@ Y_RB = -30.0
 Y_RD = {"XRDG": -32.0, "XRDH": -34.0, "XRDL": -36.0}
 X_RD = 0.5
 X_RB = {"gp": 40.0, "gn": 42.0}
-CAPS = {"gp": (53.6, Y_GP, "linep"), "gn": (81.6, Y_GN, "linen")}
+CAPS = {"gp": (53.6, Y_GP), "gn": (81.6, Y_GN)}
 CAP_Y, CAP = -27.9, 25.8
 X_VSS, X_VDD = 119.6, 120.4
 
@@ -530,7 +527,7 @@ def build():
 
     # Mirror the coupling capacitors about their common edge, each top plate taken up
     # by a TopMetal1 tab to its own half's gate rail.
-    for net, (x, rail, port) in CAPS.items():
+    for x, rail in CAPS.values():
         place(top, pcell("cmim", w=f"{CAP}u", l=f"{CAP}u"), x, CAP_Y)
         centre = x + CAP / 2
         box(top, "TopMetal1", centre - 1.0, CAP_Y + CAP - 1.0, centre + 1.0, rail + 0.7)
