@@ -20,7 +20,7 @@ XU7 gp gn dp dn vdd b2 vcas vdd vss dtf_unit
 XEND2 vss vss vdd vdd vdd vss vcas vdd vss dtf_unit
 
 * Wire loads from the extraction of the drawn dtf_tapcore in the run
-* signoff run signoff/dtf_tapcore.toml of commit 5579d76: each net's wiring
+* signoff run signoff/dtf_tapcore.toml of commit f16d9ca: each net's wiring
 * capacitance with the p and n halves averaged, and the couplings between the
 * halves kept as loads of their own because a differential signal sees them twice.
 * gate nodes, rails and bias resistor taps

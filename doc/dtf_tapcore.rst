@@ -63,7 +63,7 @@ ibias    Metal1   left end of the master input's gate bar
 Results
 -------
 
-The figures are from ``signoff run signoff/dtf_tapcore.toml`` of commit 5579d76, on the
+The figures are from ``signoff run signoff/dtf_tapcore.toml`` of commit f16d9ca, on the
 extracted netlist.
 
 ======================================================= ========= ======= =========
@@ -86,6 +86,16 @@ gp       25.3 fF, 6.3 fF of it to gn
 ======== ============================================================
 
 The n half is within 1.3 fF of the p half on every line net.
+
+In the filter the extracted core is tap 1. The predict bench of ``signoff/dtf5.toml``
+reads it at tt as 143.8 fF at the input and 80.5 fF at the output of each half, which the
+lines were sized for (about 150 fF and 70 fF plus 10 fF of wire). Taps 2 to 5 carry these
+wire loads as estimates, and then present 157.7 fF and 80.9 fF in the same tap deck. The
+extra input capacitance of the schematic copy comes from its transistors: with every wire
+load removed, the schematic core presents 122.2 fF at the input and the extracted one
+109.5 fF. The extraction writes each two-finger transconductor as two single-finger
+devices, and at the operating point the kit's model gives the pair 2.6 fF of intrinsic gate
+capacitance against 4.0 fF for the two-finger device.
 
 The layout fault ``tests/faults/core_drain_crossed.patch`` puts the p half's line cascode
 drains on the dn rail, and LVS catches it.
