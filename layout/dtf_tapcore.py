@@ -469,7 +469,9 @@ X_VSS, X_VDD = 119.6, 120.4
 
 def build():
     top = layout.create_cell("dtf_tapcore")
+    print("dtf_tapcore: drawing the unit row")
     x_end = unit_row(top, 0.0, 0.0)
+    print("dtf_tapcore: drawing the tail reference")
     channel = Channel(top)
     tail(top, channel)
 
@@ -524,6 +526,8 @@ def build():
     hwire(top, "Metal1", CHANNEL["vdd"] - 0.15, 0.5, Y_NTAP + 0.5, 0.8)
     channel.tap("vdd", Y_NTAP + 0.5, "Metal1")
     channel.draw()
+
+    print("dtf_tapcore: drawing the coupling capacitors and ports")
 
     # Mirror the coupling capacitors about their common edge, each top plate taken up
     # by a TopMetal1 tab to its own half's gate rail.
