@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transconductor drain and drain-line levels with every tap at code 7."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,8 @@ from model import chip, spice  # noqa: E402
 
 MARKER = "headroom_state"
 LINE_NODES = ["out_p", "out_n"] + [f"xdut.drain{node}_{half}" for node in range(1, 5) for half in ("p", "n")]
-# Schematic units are xtapK.xuJ.sp, the extracted core flattens them to xtap1.xuJ_sp
+# Schematic units are xtapK.xuJ.sp. The extracted core flattens them to xtap1.xuJ_sp and
+# names only the b0 unit's (xu4), because netgen cannot tell the b1 and b2 units apart.
 SOURCE_NODES = r"xdut\.xtap[1-5]\.xu[1-7][._]s[pn]"
 SWEEP = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
 CS_LEAST = 0.3
@@ -29,8 +31,9 @@ def state(label, pulse):
 def levels(text, pulse):
     """(least CS drain, least drain-line DC, least drain-line level in the pulse or None)."""
     sources = spice.matching(text, SOURCE_NODES)
-    if len(sources) != 5 * 7 * 2:
-        raise spice.SpiceError(f"found {len(sources)} transconductor drains, expected 70")
+    taps = {int(re.search(r"xtap(\d)", name)[1]) for name in sources}
+    if taps != set(chip.TAPS) or len(sources) < 2 * len(taps):
+        raise spice.SpiceError(f"found transconductor drains of taps {sorted(taps)} only, {len(sources)} in all")
     lines = spice.values(text, LINE_NODES)
     lowest = min(spice.values(text, [f"low_{index}" for index in range(len(LINE_NODES))]).values()) if pulse else None
     return min(sources.values()), min(lines.values()), lowest

@@ -82,13 +82,22 @@ def weights():
     report("weight_error_lsb", measure.weight_error_lsb(amplitudes, 7))
 
 
-def gd():
+def delay_shift(prefix, name):
+    """Greatest group-delay difference between code 1 and code 7 records."""
     delays = {}
     for code in (1, 7):
-        frequency, (real, imaginary) = spectrum(f"gd_code{code}.txt", 2)
+        frequency, (real, imaginary) = spectrum(f"{prefix}_code{code}.txt", 2)
         delays[code] = measure.group_delay(frequency, real, imaginary)
-        print(f"gd: code {code} group delay {delays[code].min() / PS:.2f} to {delays[code].max() / PS:.2f} ps")
-    report("shift_ps", measure.worst_shift(delays[1], delays[7]) / PS)
+        print(f"{prefix}: code {code} group delay {delays[code].min() / PS:.2f} to {delays[code].max() / PS:.2f} ps")
+    report(name, measure.worst_shift(delays[1], delays[7]) / PS)
+
+
+def gd():
+    delay_shift("gd", "shift_ps")
+
+
+def core():
+    delay_shift("core", "gd_shift_ps")
 
 
 def s11():
@@ -173,7 +182,7 @@ def reflect():
     report("worst", worst[int(trimmed)])
 
 
-BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
+BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
 
 
 def main(arguments):
