@@ -79,6 +79,38 @@ Bias resistors 1 % low
    The 10 kohm rppd bias resistors came out about 1 % low from the head resistance of the
    kit's model, and were lengthened by that amount.
 
+Drawn tap core
+--------------
+
+Drain rails coupled to each other
+   dp, dn and the vdd rail first ran on adjacent Metal4 rails 0.3 um apart. dn carried 49 fF
+   of wiring against 35 fF on dp, with 18 fF between them, which a differential signal sees
+   twice. dp and dn now run on 0.3 um Metal5 rails 1.6 um apart with vdd between them on
+   Metal3, which gives 21.1 and 21.0 fF with 4.1 fF between them.
+
+Gate rails too close
+   gp and gn 0.25 um apart on Metal2 coupled 22 fF. At 0.85 um they couple 6.3 fF.
+
+Buried-layer spacing (NBL.b)
+   One ntap1 per unit left 0.32 um between the buried-layer shapes that the PCell draws,
+   where 1.5 um is needed. One ntap1 along the whole row fixed it.
+
+Small via pads (M2.d, M3.d)
+   The kit's single-cut via_stack draws 0.058 um2 pads on the metals between its ends. Pads
+   of 0.15 um2 were added.
+
+Notch under the gate bar (M1.b)
+   The gn via pad sat 0.035 um under the transconductor's gate bar. The gn rail was moved
+   down by 0.15 um.
+
+Extracted transconductors read less gate capacitance
+   The extraction writes each two-finger transconductor as two single-finger devices, and
+   at the operating point the kit's model gives the pair 2.6 fF of intrinsic gate
+   capacitance against 4.0 fF for the two-finger device. With every wire load removed the
+   extracted core presents 109.5 fF at each input against 122.2 fF for the schematic, so the
+   schematic taps 2 to 5 present about 14 fF more than tap 1 (157.7 against 143.8 fF, tap
+   deck of the predict bench at tt). The line's end nodes are sized for the extracted tap 1.
+
 Master bias and vcas
 --------------------
 

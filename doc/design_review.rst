@@ -69,7 +69,9 @@ the README.
      - The drawn tap is never checked for DRC or LVS under a configuration of kind models.
      - medium
      - dtf_tapcore gets its own configuration of kind analog when it is drawn.
-     - not yet covered: the core is not drawn yet, and stands in signoff/pending.
+     - signoff run signoff/dtf_tapcore.toml: DRC, LVS by Magic and netgen, capacitance
+       extraction and the core bench at every corner, and the planted layout fault
+       tests/faults/core_drain_crossed.patch, which LVS catches.
    * - 8
      - The predict bench runs five taps at equal current, so (D_k/R_k)^n cancels in the
        five-tap mean and any exponent passes. With n wrongly 1, a tap with 30 % more current
