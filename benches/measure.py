@@ -95,6 +95,16 @@ def spacings(times):
     return [later - earlier for earlier, later in zip(times, times[1:])]
 
 
+def spread(values):
+    """Greatest less least of two values or more."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasureError("need two values or more for a spread")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(values.max() - values.min())
+
+
 def correlation(a, b):
     """Zero-lag correlation of two pulses on one time grid after amplitude normalisation."""
     a, b = np.asarray(a, float), np.asarray(b, float)

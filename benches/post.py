@@ -52,6 +52,7 @@ def delay():
     print("delay: adjacent spacings " + " ".join(f"{step:.2f}" for step in steps) + " ps")
     report("adjacent_min_ps", min(steps))
     report("adjacent_max_ps", max(steps))
+    report("spread_ps", measure.spread(steps))
 
 
 def corr():

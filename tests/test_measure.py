@@ -66,6 +66,22 @@ def test_spacings():
         measure.spacings([10 * PS])
 
 
+def test_spread_of_spacings():
+    steps = measure.spacings(np.array([0, 50.2, 101.2, 151.0, 201.2]) * PS)
+    assert measure.spread(steps) == pytest.approx(1.2 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("values", [[49.7, 51.3, 50.1, 50.6], [50.6, 50.1, 51.3, 49.7]])
+def test_spread_either_order(values):
+    assert measure.spread(values) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("values", [[], [50.0], [50.0, float("nan"), 49.0], [[50.0, 49.0], [51.0, 48.0]]])
+def test_spread_refuses(values):
+    with pytest.raises(MeasureError):
+        measure.spread(values)
+
+
 def test_baseline():
     t = np.arange(0, 400 * PS, 2 * PS)
     y = 0.9 + gaussian(t, 250 * PS, 80 * PS, -0.1)
