@@ -5,31 +5,46 @@
 * Sections are 0.96 of the nominal 1.25n and 0.5p at the same 50 ohm, because the
 * constant-k group delay rises toward cutoff and the 80 ps pulse peak would otherwise run
 * about 8 % late per section. The factor centres the delay bench's spacings between the
-* slow_cold and fast_hot corners. Node totals are 0.478p inside and 0.239p at the ends, taps,
-* wiring, port and termination included. Node capacitors use 1.5 fF/um2 and 40 aF/um.
-* The node 4 figure takes the termination's 27f at codes 3 and 4.
+* slow_cold and fast_hot corners. Node totals are taps, wiring, port and line capacitor
+* together. Node capacitors use 1.5 fF/um2 and 40 aF/um.
+
+* The first two sections are 2.2 % and 1.4 % shorter than the rest at the same 50 ohm.
+* A fresh pulse's peak moves by the spectrum-weighted group delay, which exceeds the
+* low-frequency delay that it settles to after a few sections, so equal sections put
+* about 1.5 ps more between taps 1 and 2 than between taps 4 and 5. Node 1 takes all of
+* section 2's cut, so node 2 and section 3 stay a plain interior cell.
+
+* The far end is a shunt-derived half-section (m about 0.79) in place of a bare resistor.
+* The image impedance of a plain pi end rises with frequency against a flat termination,
+* and the echo that this sends back reaches the output eight sections after the input
+* for every tap, so it lands on tap 5 and 50 ps after tap 4 and pulls both early.
+* Node 4 and the end inductor were set on the delay bench, which moves node 4 to 412f,
+* below the 428f of an exact m-derived end, because the termination adds 27f past it.
+
+* Tap output capacitance assumed at the end nodes, to retune them after extraction:
+* node 0 holds 70f of tap 1 (dtf_tapcore schematic), node 4 70f of tap 5 (dtf_tap).
 
 * connect p half sections
+* 0.978 of a full section
+XL1p d0p d1p dtf_ind l=1.174n
+* 0.986 of a full section
+XL2p d1p d2p dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
-XL1p d0p d1p dtf_ind l=1.2n
-* same section
-XL2p d1p d2p dtf_ind l=1.2n
-* same section
 XL3p d2p d3p dtf_ind l=1.2n
 * same section
 XL4p d3p d4p dtf_ind l=1.2n
 
 * load p half nodes
-* 239f - 70f tap output - 10f wire - 30f port = 129f, 9.22u square
-XC0p d0p vss cap_cmim w=9.22u l=9.22u
-* 478f - 70f tap output - 10f wire = 398f, 16.24u square
-XC1p d1p vss cap_cmim w=16.24u l=16.24u
+* 234f - 70f tap output - 10f wire - 30f port = 124f, 9.03u square
+XC0p d0p vss cap_cmim w=9.03u l=9.03u
+* 466f - 70f tap output - 10f wire = 386f, 15.99u square
+XC1p d1p vss cap_cmim w=15.99u l=15.99u
 * 478f - 70f tap output - 10f wire = 398f, 16.24u square
 XC2p d2p vss cap_cmim w=16.24u l=16.24u
 * 478f - 70f tap output - 10f wire = 398f, 16.24u square
 XC3p d3p vss cap_cmim w=16.24u l=16.24u
-* 239f - 70f tap output - 10f wire - 27f termination = 132f, 9.33u square
-XC4p d4p vss cap_cmim w=9.33u l=9.33u
+* 412f - 70f tap output - 10f wire = 332f, 14.82u square
+XC4p d4p vss cap_cmim w=14.82u l=14.82u
 
 * add p half wiring
 * routing from node 0 to tap 1, estimated
@@ -43,31 +58,35 @@ XCW3p d3p vss cparasitic c=10f
 * routing from node 4 to tap 5, estimated
 XCW4p d4p vss cparasitic c=10f
 
-* terminate p half
+* end p half
+* series arm of the half-section, m L/2
+XL5p d4p d5p dtf_ind l=0.475n
+* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XCB5p d4p d5p cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
-XTp d4p t0 t1 t2 vdd vss dtf_term_drain
+XTp d5p t0 t1 t2 vdd vss dtf_term_drain
 
 * connect n half sections
+* 0.978 of a full section
+XL1n d0n d1n dtf_ind l=1.174n
+* 0.986 of a full section
+XL2n d1n d2n dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
-XL1n d0n d1n dtf_ind l=1.2n
-* same section
-XL2n d1n d2n dtf_ind l=1.2n
-* same section
 XL3n d2n d3n dtf_ind l=1.2n
 * same section
 XL4n d3n d4n dtf_ind l=1.2n
 
 * load n half nodes
-* 239f - 70f tap output - 10f wire - 30f port = 129f, 9.22u square
-XC0n d0n vss cap_cmim w=9.22u l=9.22u
-* 478f - 70f tap output - 10f wire = 398f, 16.24u square
-XC1n d1n vss cap_cmim w=16.24u l=16.24u
+* 234f - 70f tap output - 10f wire - 30f port = 124f, 9.03u square
+XC0n d0n vss cap_cmim w=9.03u l=9.03u
+* 466f - 70f tap output - 10f wire = 386f, 15.99u square
+XC1n d1n vss cap_cmim w=15.99u l=15.99u
 * 478f - 70f tap output - 10f wire = 398f, 16.24u square
 XC2n d2n vss cap_cmim w=16.24u l=16.24u
 * 478f - 70f tap output - 10f wire = 398f, 16.24u square
 XC3n d3n vss cap_cmim w=16.24u l=16.24u
-* 239f - 70f tap output - 10f wire - 27f termination = 132f, 9.33u square
-XC4n d4n vss cap_cmim w=9.33u l=9.33u
+* 412f - 70f tap output - 10f wire = 332f, 14.82u square
+XC4n d4n vss cap_cmim w=14.82u l=14.82u
 
 * add n half wiring
 * routing from node 0 to tap 1, estimated
@@ -81,7 +100,11 @@ XCW3n d3n vss cparasitic c=10f
 * routing from node 4 to tap 5, estimated
 XCW4n d4n vss cparasitic c=10f
 
-* terminate n half
+* end n half
+* series arm of the half-section, m L/2
+XL5n d4n d5n dtf_ind l=0.475n
+* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XCB5n d4n d5n cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
-XTn d4n t0 t1 t2 vdd vss dtf_term_drain
+XTn d5n t0 t1 t2 vdd vss dtf_term_drain
 .ends dtf_drain_line

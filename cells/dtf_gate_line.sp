@@ -5,31 +5,46 @@
 * Sections are 0.96 of the nominal 1.25n and 0.5p at the same 50 ohm, because the
 * constant-k group delay rises toward cutoff and the 80 ps pulse peak would otherwise run
 * about 8 % late per section. The factor centres the delay bench's spacings between the
-* slow_cold and fast_hot corners. Node totals are 0.478p inside and 0.239p at the ends, taps,
-* wiring, port and termination included. Node capacitors use 1.5 fF/um2 and 40 aF/um.
-* The node 4 figure takes the termination's 19f at codes 3 and 4.
+* slow_cold and fast_hot corners. Node totals are taps, wiring, port and line capacitor
+* together. Node capacitors use 1.5 fF/um2 and 40 aF/um.
+
+* The first two sections are 2.2 % and 1.4 % shorter than the rest at the same 50 ohm.
+* A fresh pulse's peak moves by the spectrum-weighted group delay, which exceeds the
+* low-frequency delay that it settles to after a few sections, so equal sections put
+* about 1.5 ps more between taps 1 and 2 than between taps 4 and 5. Node 1 takes all of
+* section 2's cut, so node 2 and section 3 stay a plain interior cell.
+
+* The far end is a shunt-derived half-section (m about 0.79) in place of a bare resistor.
+* The image impedance of a plain pi end rises with frequency against a flat termination,
+* and the echo that this sends back reaches the output eight sections after the input
+* for every tap, so it lands on tap 5 and 50 ps after tap 4 and pulls both early.
+* Node 4 and the end inductor were set on the delay bench, which moves node 4 to 412f,
+* below the 428f of an exact m-derived end, because the termination adds 19f past it.
+
+* Tap input capacitance assumed at the end nodes, to retune them after extraction:
+* node 0 holds 150f of tap 1 (dtf_tapcore schematic), node 4 150f of tap 5 (dtf_tap).
 
 * connect p half sections
+* 0.978 of a full section
+XL1p g0p g1p dtf_ind l=1.174n
+* 0.986 of a full section
+XL2p g1p g2p dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
-XL1p g0p g1p dtf_ind l=1.2n
-* same section
-XL2p g1p g2p dtf_ind l=1.2n
-* same section
 XL3p g2p g3p dtf_ind l=1.2n
 * same section
 XL4p g3p g4p dtf_ind l=1.2n
 
 * load p half nodes
-* 239f - 150f tap input - 10f wire - 30f port = 49f, 5.66u square
-XC0p g0p vss cap_cmim w=5.66u l=5.66u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC1p g1p vss cap_cmim w=14.51u l=14.51u
+* 234f - 150f tap input - 10f wire - 30f port = 44f, 5.35u square
+XC0p g0p vss cap_cmim w=5.35u l=5.35u
+* 466f - 150f tap input - 10f wire = 306f, 14.23u square
+XC1p g1p vss cap_cmim w=14.23u l=14.23u
 * 478f - 150f tap input - 10f wire = 318f, 14.51u square
 XC2p g2p vss cap_cmim w=14.51u l=14.51u
 * 478f - 150f tap input - 10f wire = 318f, 14.51u square
 XC3p g3p vss cap_cmim w=14.51u l=14.51u
-* 239f - 150f tap input - 10f wire - 19f termination = 60f, 6.27u square
-XC4p g4p vss cap_cmim w=6.27u l=6.27u
+* 412f - 150f tap input - 10f wire = 252f, 12.91u square
+XC4p g4p vss cap_cmim w=12.91u l=12.91u
 
 * add p half wiring
 * routing from node 0 to tap 1, estimated
@@ -43,31 +58,35 @@ XCW3p g3p vss cparasitic c=10f
 * routing from node 4 to tap 5, estimated
 XCW4p g4p vss cparasitic c=10f
 
-* terminate p half
+* end p half
+* series arm of the half-section, m L/2
+XL5p g4p g5p dtf_ind l=0.475n
+* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XCB5p g4p g5p cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
-XTp g4p t0 t1 t2 vss dtf_term_gate
+XTp g5p t0 t1 t2 vss dtf_term_gate
 
 * connect n half sections
+* 0.978 of a full section
+XL1n g0n g1n dtf_ind l=1.174n
+* 0.986 of a full section
+XL2n g1n g2n dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
-XL1n g0n g1n dtf_ind l=1.2n
-* same section
-XL2n g1n g2n dtf_ind l=1.2n
-* same section
 XL3n g2n g3n dtf_ind l=1.2n
 * same section
 XL4n g3n g4n dtf_ind l=1.2n
 
 * load n half nodes
-* 239f - 150f tap input - 10f wire - 30f port = 49f, 5.66u square
-XC0n g0n vss cap_cmim w=5.66u l=5.66u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC1n g1n vss cap_cmim w=14.51u l=14.51u
+* 234f - 150f tap input - 10f wire - 30f port = 44f, 5.35u square
+XC0n g0n vss cap_cmim w=5.35u l=5.35u
+* 466f - 150f tap input - 10f wire = 306f, 14.23u square
+XC1n g1n vss cap_cmim w=14.23u l=14.23u
 * 478f - 150f tap input - 10f wire = 318f, 14.51u square
 XC2n g2n vss cap_cmim w=14.51u l=14.51u
 * 478f - 150f tap input - 10f wire = 318f, 14.51u square
 XC3n g3n vss cap_cmim w=14.51u l=14.51u
-* 239f - 150f tap input - 10f wire - 19f termination = 60f, 6.27u square
-XC4n g4n vss cap_cmim w=6.27u l=6.27u
+* 412f - 150f tap input - 10f wire = 252f, 12.91u square
+XC4n g4n vss cap_cmim w=12.91u l=12.91u
 
 * add n half wiring
 * routing from node 0 to tap 1, estimated
@@ -81,7 +100,11 @@ XCW3n g3n vss cparasitic c=10f
 * routing from node 4 to tap 5, estimated
 XCW4n g4n vss cparasitic c=10f
 
-* terminate n half
+* end n half
+* series arm of the half-section, m L/2
+XL5n g4n g5n dtf_ind l=0.475n
+* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XCB5n g4n g5n cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
-XTn g4n t0 t1 t2 vss dtf_term_gate
+XTn g5n t0 t1 t2 vss dtf_term_gate
 .ends dtf_gate_line
