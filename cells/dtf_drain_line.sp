@@ -8,18 +8,18 @@
 * slow_cold and fast_hot corners. Node totals are taps, wiring, port and line capacitor
 * together. Node capacitors use 1.5 fF/um2 and 40 aF/um.
 
-* The first two sections are 2.2 % and 1.4 % shorter than the rest at the same 50 ohm.
-* A fresh pulse's peak moves by the spectrum-weighted group delay, which exceeds the
-* low-frequency delay that it settles to after a few sections, so equal sections put
-* about 1.5 ps more between taps 1 and 2 than between taps 4 and 5. Node 1 takes all of
-* section 2's cut, so node 2 and section 3 stay a plain interior cell.
+* Sections 1 and 2 are 2.2 % and 1.4 % shorter at the same 50 ohm. Over the first
+* sections the pulse peak moves by the spectrum-weighted group delay, later by less, so
+* equal sections leave taps 1 and 2 about 1.6 ps wider apart than taps 4 and 5. Node 1
+* takes all of section 2's cut, so that the reflect testbench still reads the Bloch
+* impedance from a plain interior cell (node 2, section 3).
 
-* The far end is a shunt-derived half-section (m about 0.79) in place of a bare resistor.
-* The image impedance of a plain pi end rises with frequency against a flat termination,
-* and the echo that this sends back reaches the output eight sections after the input
-* for every tap, so it lands on tap 5 and 50 ps after tap 4 and pulls both early.
-* Node 4 and the end inductor were set on the delay bench, which moves node 4 to 412f,
-* below the 428f of an exact m-derived end, because the termination adds 27f past it.
+* The far end is a shunt-derived half-section (m about 0.8) ahead of the termination.
+* A bare resistor against the rising image impedance of a pi end sends back an echo that
+* reaches the output eight sections after the input for every tap, on top of tap 5 and
+* 50 ps after tap 4, and pulls both early. Node 4 (412f against 429f for an exact
+* m-derived end) and the end inductor were set on the delay bench, with the
+* termination's own 27f on the far side of the inductor.
 
 * Tap output capacitance assumed at the end nodes, to retune them after extraction:
 * node 0 holds 70f of tap 1 (dtf_tapcore schematic), node 4 70f of tap 5 (dtf_tap).
@@ -60,8 +60,8 @@ XCW4p d4p vss cparasitic c=10f
 
 * end p half
 * series arm of the half-section, m L/2
-XL5p d4p d5p dtf_ind l=0.475n
-* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XL5p d4p d5p dtf_ind l=0.477n
+* near (1 - m^2) C/(2 m), 112f across it, 8.59u square
 XCB5p d4p d5p cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
 XTp d5p t0 t1 t2 vdd vss dtf_term_drain
@@ -102,8 +102,8 @@ XCW4n d4n vss cparasitic c=10f
 
 * end n half
 * series arm of the half-section, m L/2
-XL5n d4n d5n dtf_ind l=0.475n
-* (1 - m^2) C/(2 m) = 112f across it, 8.59u square
+XL5n d4n d5n dtf_ind l=0.477n
+* near (1 - m^2) C/(2 m), 112f across it, 8.59u square
 XCB5n d4n d5n cap_cmim w=8.59u l=8.59u
 * trimmed by term[2:0]
 XTn d5n t0 t1 t2 vdd vss dtf_term_drain
