@@ -23,6 +23,8 @@
 
 * Tap output capacitance assumed at the end nodes, to retune them after extraction:
 * node 0 holds 70f of tap 1 (dtf_tapcore schematic), node 4 70f of tap 5 (dtf_tap).
+* Spacing 4 moves by about 0.04 ps per fF at node 4 of both lines. Node 0 is common to
+* every tap, and 10f more there moves the spacings by 0.25 ps at most.
 
 * connect p half sections
 * 0.978 of a full section
