@@ -97,7 +97,10 @@ def spacings(times):
 
 def spread(values):
     """Greatest less least of two values or more."""
-    values = np.asarray(values, float)
+    try:
+        values = np.asarray(values, float)
+    except (TypeError, ValueError):
+        raise MeasureError("values must be numbers") from None
     if values.ndim != 1 or len(values) < 2:
         raise MeasureError("need two values or more for a spread")
     if not np.all(np.isfinite(values)):

@@ -76,7 +76,7 @@ def test_spread_either_order(values):
     assert measure.spread(values) == pytest.approx(1.6)
 
 
-@pytest.mark.parametrize("values", [[], [50.0], [50.0, float("nan"), 49.0], [[50.0, 49.0], [51.0, 48.0]]])
+@pytest.mark.parametrize("values", [[], [50.0], [50.0, float("nan"), 49.0], [50.1, "fifty"], [[50.0, 49.0], [51.0, 48.0]]])
 def test_spread_refuses(values):
     with pytest.raises(MeasureError):
         measure.spread(values)
