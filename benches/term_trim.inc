@@ -2,8 +2,9 @@
 
 * Read the pin resistance at in_p with the source lifted, as the tester does. The target is
 * 52 ohm of termination, the loaded lines' Bloch impedance in mid-band at tt, plus the
-* series loss of the four gate-line inductors (4 x 1.005 ohm).
-set term_target = 56.02
+* series loss of the gate line's five inductors, 4.39 ohm from the two short port-end
+* sections, the two full ones and the end half-section.
+set term_target = 56.39
 set term_code = 0
 set term_miss = 1e9
 op

@@ -8,27 +8,30 @@
 * slow_cold and fast_hot corners. Node totals are taps, wiring, port and line capacitor
 * together. Node capacitors use 1.5 fF/um2 and 40 aF/um.
 
-* Sections 1 and 2 are 2.2 % and 1.4 % shorter at the same 50 ohm. Over the first
+* Section 2 is 1.4 % shorter at the same 50 ohm, and section 1 has 1.6 % less inductance
+* and 1.0 % less capacitance, set on the delay bench. Over the first
 * sections the pulse peak moves by the spectrum-weighted group delay, later by less, so
-* equal sections leave taps 1 and 2 about 1.6 ps wider apart than taps 4 and 5. Node 1
-* takes all of section 2's cut, so that the reflect testbench still reads the Bloch
-* impedance from a plain interior cell (node 2, section 3).
+* equal sections leave taps 1 and 2 about 1.6 ps wider apart than taps 4 and 5. The
+* extracted tap 1 peaks about 0.8 ps later than the schematic taps, which section 1 gives
+* back. Node 1 takes all of section 2's cut, so that the reflect testbench still reads
+* the Bloch impedance from a plain interior cell (node 2, section 3).
 
 * The far end is a shunt-derived half-section (m about 0.8) ahead of the termination.
 * A bare resistor against the rising image impedance of a pi end sends back an echo that
 * reaches the output eight sections after the input for every tap, on top of tap 5 and
-* 50 ps after tap 4, and pulls both early. Node 4 (412f against 429f for an exact
+* 50 ps after tap 4, and pulls both early. Node 4 (411f against 429f for an exact
 * m-derived end) and the end inductor were set on the delay bench, with the
 * termination's own 19f on the far side of the inductor.
 
-* Tap input capacitance assumed at the end nodes, to retune them after extraction:
-* node 0 holds 150f of tap 1 (dtf_tapcore schematic), node 4 150f of tap 5 (dtf_tap).
+* Tap input capacitance per half, from the predict bench's tap deck at tt: 144f for the
+* extracted tap 1 at node 0 and 158f for the schematic dtf_tap at nodes 1 to 4, whose
+* wire loads come from the same extraction.
 * Spacing 4 moves by about 0.04 ps per fF at node 4 of both lines. Node 0 is common to
 * every tap, and 10f more there moves the spacings by 0.25 ps at most.
 
 * connect p half sections
-* 0.978 of a full section
-XL1p g0p g1p dtf_ind l=1.174n
+* 0.984 of a full section's inductance
+XL1p g0p g1p dtf_ind l=1.181n
 * 0.986 of a full section
 XL2p g1p g2p dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
@@ -37,16 +40,16 @@ XL3p g2p g3p dtf_ind l=1.2n
 XL4p g3p g4p dtf_ind l=1.2n
 
 * load p half nodes
-* 234f - 150f tap input - 10f wire - 30f port = 44f, 5.35u square
-XC0p g0p vss cap_cmim w=5.35u l=5.35u
-* 466f - 150f tap input - 10f wire = 306f, 14.23u square
-XC1p g1p vss cap_cmim w=14.23u l=14.23u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC2p g2p vss cap_cmim w=14.51u l=14.51u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC3p g3p vss cap_cmim w=14.51u l=14.51u
-* 412f - 150f tap input - 10f wire = 252f, 12.91u square
-XC4p g4p vss cap_cmim w=12.91u l=12.91u
+* 237f - 144f tap input - 10f wire - 30f port = 53f, 5.89u square
+XC0p g0p vss cap_cmim w=5.89u l=5.89u
+* 469f - 158f tap input - 10f wire = 301f, 14.11u square
+XC1p g1p vss cap_cmim w=14.11u l=14.11u
+* 478f - 158f tap input - 10f wire = 310f, 14.32u square
+XC2p g2p vss cap_cmim w=14.32u l=14.32u
+* 478f - 158f tap input - 10f wire = 310f, 14.32u square
+XC3p g3p vss cap_cmim w=14.32u l=14.32u
+* 411f - 158f tap input - 10f wire = 243f, 12.67u square
+XC4p g4p vss cap_cmim w=12.67u l=12.67u
 
 * add p half wiring
 * routing from node 0 to tap 1, estimated
@@ -69,8 +72,8 @@ XCB5p g4p g5p cap_cmim w=8.59u l=8.59u
 XTp g5p t0 t1 t2 vss dtf_term_gate
 
 * connect n half sections
-* 0.978 of a full section
-XL1n g0n g1n dtf_ind l=1.174n
+* 0.984 of a full section's inductance
+XL1n g0n g1n dtf_ind l=1.181n
 * 0.986 of a full section
 XL2n g1n g2n dtf_ind l=1.183n
 * 1.2n against the 0.478p node for 50 ohm
@@ -79,16 +82,16 @@ XL3n g2n g3n dtf_ind l=1.2n
 XL4n g3n g4n dtf_ind l=1.2n
 
 * load n half nodes
-* 234f - 150f tap input - 10f wire - 30f port = 44f, 5.35u square
-XC0n g0n vss cap_cmim w=5.35u l=5.35u
-* 466f - 150f tap input - 10f wire = 306f, 14.23u square
-XC1n g1n vss cap_cmim w=14.23u l=14.23u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC2n g2n vss cap_cmim w=14.51u l=14.51u
-* 478f - 150f tap input - 10f wire = 318f, 14.51u square
-XC3n g3n vss cap_cmim w=14.51u l=14.51u
-* 412f - 150f tap input - 10f wire = 252f, 12.91u square
-XC4n g4n vss cap_cmim w=12.91u l=12.91u
+* 237f - 144f tap input - 10f wire - 30f port = 53f, 5.89u square
+XC0n g0n vss cap_cmim w=5.89u l=5.89u
+* 469f - 158f tap input - 10f wire = 301f, 14.11u square
+XC1n g1n vss cap_cmim w=14.11u l=14.11u
+* 478f - 158f tap input - 10f wire = 310f, 14.32u square
+XC2n g2n vss cap_cmim w=14.32u l=14.32u
+* 478f - 158f tap input - 10f wire = 310f, 14.32u square
+XC3n g3n vss cap_cmim w=14.32u l=14.32u
+* 411f - 158f tap input - 10f wire = 243f, 12.67u square
+XC4n g4n vss cap_cmim w=12.67u l=12.67u
 
 * add n half wiring
 * routing from node 0 to tap 1, estimated

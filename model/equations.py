@@ -2,9 +2,10 @@
 
 import math
 
-# Pin reading of a trimmed termination: 52 ohm plus four gate-line inductors of
-# 1.2 nH at a Q of 15 at 2 GHz (1.005 ohm each). The decks use the same number.
-TERM_TARGET_OHM = 56.02
+# Pin reading of a trimmed termination: 52 ohm plus the series loss of the gate line's
+# inductors at a Q of 15 at 2 GHz (0.989, 0.991, 1.005, 1.005 and 0.400 ohm). The decks use
+# the same number.
+TERM_TARGET_OHM = 56.39
 
 
 def _checked(values, name):
