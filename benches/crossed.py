@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), (met|missed)(?: on the (\w+))?: (\S+)(?: (\S+))? \((.+)\) at (\S+)$")
+ROW = re.compile(r"^row (\w+), (met|missed|measured)(?: on the (\w+))?: (\S+)(?: (\S+))? \((.+)\) at (\S+)$")
 LIMIT_WORDS = {"at most": "≤", "at least": "≥"}
 
 
@@ -58,6 +58,8 @@ def read_seconds(path):
 
 
 def limit_text(limit, unit):
+    if limit == "no limit":
+        return f"printed, {unit}" if unit else "printed"
     for words, sign in LIMIT_WORDS.items():
         if limit.startswith(words + " "):
             limit = sign + " " + limit[len(words) + 1:]
@@ -66,7 +68,7 @@ def limit_text(limit, unit):
 
 def cell(row):
     text = f"{row['value']:.4g}"
-    if row["status"] == "met":
+    if row["status"] in ("met", "measured"):
         return text
     return f"**{text}** {row['status']}"
 
@@ -140,7 +142,7 @@ def main():
     print(text)
 
     # Count misses, then fail on any run that could not be read
-    missed = sum(row["status"] != "met" for entry in table.values() for row in entry["runs"].values())
+    missed = sum(row["status"] == "missed" for entry in table.values() for row in entry["runs"].values())
     print(f"crossed: {missed} rows not met, table in {arguments.folder / 'table.rst'}", file=sys.stderr)
     for failure in failures:
         print(f"crossed: FAILED {failure}", file=sys.stderr)

@@ -48,23 +48,32 @@ XMN3 vcas vcas cs_drain vss sg13_lv_nmos w=3.84u l=0.13u ng=4 as=1.02p ad=0.73p 
 XMN4 cs_drain cs_drain vss vss sg13_lv_nmos w=128u l=4u ng=32 as=26.6p ad=24.3p ps=168.6u pd=152.0u
 
 * vcas reservoir
-* 8 x 46 x 46 um, 25.4 pF typical and 22.9 pF at bcs, twice 50 x 14 x 16 fF, so one full
-* code step moves vcas by well under 1 %
+* 12 x 46 x 46 um, 38 pF typical and 34 pF at bcs, about three times 50 x 14 x 16 fF. The
+* drawn core's steering wires add charge to every code step. 25 pF let a full step up and
+* back down move vcas by 21 mV, at the edge of the 2 % band, and 38 pF by 15 mV.
 XC1 vcas vss cap_cmim w=46u l=46u
-* second eighth of the reservoir
+* second twelfth of the reservoir
 XC2 vcas vss cap_cmim w=46u l=46u
-* third eighth of the reservoir
+* third twelfth of the reservoir
 XC3 vcas vss cap_cmim w=46u l=46u
-* fourth eighth of the reservoir
+* fourth twelfth of the reservoir
 XC4 vcas vss cap_cmim w=46u l=46u
-* fifth eighth of the reservoir
+* fifth twelfth of the reservoir
 XC5 vcas vss cap_cmim w=46u l=46u
-* sixth eighth of the reservoir
+* sixth twelfth of the reservoir
 XC6 vcas vss cap_cmim w=46u l=46u
-* seventh eighth of the reservoir
+* seventh twelfth of the reservoir
 XC7 vcas vss cap_cmim w=46u l=46u
-* last eighth of the reservoir
+* eighth twelfth of the reservoir
 XC8 vcas vss cap_cmim w=46u l=46u
+* ninth twelfth of the reservoir
+XC9 vcas vss cap_cmim w=46u l=46u
+* tenth twelfth of the reservoir
+XC10 vcas vss cap_cmim w=46u l=46u
+* eleventh twelfth of the reservoir
+XC11 vcas vss cap_cmim w=46u l=46u
+* last twelfth of the reservoir
+XC12 vcas vss cap_cmim w=46u l=46u
 
 * wire loads
 XCW1 ibias1 vss cparasitic c=30f

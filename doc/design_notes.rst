@@ -31,6 +31,42 @@ Spacing off centre over the corners
    scaled to 0.96 (1.2 nH against 0.478 pF), which gives 46.2 ps at fast_hot and 53.9 ps at
    slow_cold.
 
+Uneven tap spacing
+   With equal sections the spacings at tt were 51.61, 51.16, 48.76 and 48.36 ps, and taps 1
+   and 2 were the widest pair at every corner. A linear ladder in numpy with ideal taps gave
+   the same pattern (51.94, 51.26, 49.07, 48.85 ps), so the cause lies in the lines. The bare
+   resistive far ends face a pi end whose image impedance rises from 50.4 ohm at 1 GHz to
+   63 ohm at 8 GHz. Their echo reaches the output eight sections after the input for every
+   tap, on top of tap 5 and 50 ps after tap 4, and pulled those taps early by 2.2 and 1.0 ps.
+   Without any ends the ladder still gave 51.74, 50.89, 50.41 and 50.10 ps, because the
+   constant-k dispersion moves a fresh pulse's peak by the spectrum-weighted group delay over
+   the first sections and by less later. Each far end became a shunt-derived half-section
+   (m about 0.8, 0.477 nH bridged by 112 fF) ahead of the termination, and sections 1 and 2
+   were shortened at the same 50 ohm. On the schematic tap 1 the spacings at tt came to
+   50.00, 50.09, 50.06 and 50.04 ps. Attempts that were dropped, with the reflect figure at
+   tt, slow_cold and fast_hot:
+
+   1. The half-section alone left 1.7 ps of spread in the ladder, from the dispersion.
+   2. A free far end (0.511 nH, 325 fF bridge) with section 1 at 0.979 gave 50.42, 50.59,
+      50.63 and 50.17 ps, but reflect rose to 0.067, 0.100 and 0.058.
+   3. A half-section with m of 0.82 and a lengthened section 3 made the reflect bench read
+      the Bloch impedance 0.2 ohm high, because node 2 was no longer a plain cell.
+   4. End inductors of 0.30 nH and 0.62 nH traded the corners against reflect (0.067, 0.088,
+      0.082 and 0.075, 0.120, 0.063).
+
+Line nodes retuned for the drawn tap
+   With the extracted core as tap 1, and taps 2 to 5 carrying the extracted wire loads, the
+   taps present 144 fF (tap 1) and 158 fF (taps 2 to 5) at each input and 80 fF at each
+   output, against the 150 fF and 70 fF that the lines were sized for. The spacings rose by
+   0.5 to 0.9 ps and spread 0.86 ps at tt. The node capacitors were resized for the new tap
+   figures. The extracted tap 1 also peaks about 0.8 ps later than the schematic taps, so
+   spacing 1 fell to 49.2 ps at tt, and section 1 was lengthened to give it back. Node 4
+   moves spacing 4 by about 0.1 ps per fF, and the echo of the trimmed termination's
+   mismatch moves it in opposite directions at slow_cold and fast_hot, so node 4 and
+   section 1 were set on the delay bench for the best balance of the two corners. The
+   spreads came to 0.16, 0.87 and 0.95 ps at tt, slow_cold and fast_hot (delay bench,
+   commit 55f9272, extracted tap 1).
+
 Far-end reflection floor
    The reflect row (|gamma_g + gamma_d| at most 0.06 from 1 to 4.4 GHz) is not met after
    three attempts:
@@ -131,6 +167,24 @@ vcas drooped on a code step and recovered slowly
    the drivers' through-current). The replica now runs at four times the current (160 uA)
    and the reservoir is 25 pF, so the worst step moves vcas by 12.6 mV and the two steps
    together by 18.3 mV, within 2 % of vcas.
+
+vcas reservoir too small for the drawn core
+   With the extracted core as tap 1, a full code step up and back down moved vcas by 21 mV
+   against a 2 % band of 21.4 mV at tt, and by 22.6 mV at fast_hot, where vcas took 2.72 ns
+   to return and the code_settling row failed. The drawn steering wires add charge to every
+   step. The reservoir was raised from 8 to 12 cap_cmim squares of 46 um (38 pF), which
+   holds the same steps to 13.6 to 16.1 mV at every locked and crossed corner and settles in
+   0.14 to 0.17 ns (codestep bench).
+
+Headroom limits the trim range
+   With every tap at code 7, the drain line steers about 16 mA per half into 25 ohm when
+   every trim is at the top of its range (1.0 V), and its least level in the pulse falls to
+   0.64 V at fast_hot. The transconductor drain falls to 0.27 V. No vcas change recovers the
+   ohmic drop of the line, so the budgets of 0.3 V and 0.8 V hold only up to a common trim
+   that the headroom bench prints, and the README states that range. At fast_hot with the
+   supply at 1.14 V (the crossed corner ff_low_bcs) the settled trims already leave the line
+   at 0.734 V, because fast devices and low resistors raise the master current. That case is
+   a row of its own and stays pending.
 
 Model and testbenches
 ---------------------

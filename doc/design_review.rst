@@ -133,6 +133,19 @@ the README.
        steers about 16 mA per half into 25 ohm, which no vcas can recover.
      - headroom bench, rows headroom_cs and headroom_line at every corner, and the printed
        rows headroom_cs_top and headroom_line_top.
+   * - 13
+     - Adjacent spacing was uneven within each corner. Taps 1 and 2 were always the widest
+       pair (51.6 against 48.4 ps at tt, 53.9 ps at slow_cold), which left 1.1 ps to the 55 ps
+       limit (first-cut review, case 11).
+     - medium
+     - Two causes at the line ends, found with a linear ladder and confirmed on the delay
+       bench. The bare resistive far ends faced a pi end whose image impedance rises with
+       frequency, and the echo, which reaches the output eight sections after the input for
+       every tap, pulled taps 4 and 5 early. The constant-k dispersion moves a fresh pulse's
+       peak most over the first sections. Each far end is now a shunt-derived half-section
+       ahead of the termination, and sections 1 and 2 are shortened. The row
+       tap_delay_spread holds the greatest less the least of the four spacings to 1.5 ps.
+     - delay bench at every corner, rows tap_delay_min, tap_delay_max and tap_delay_spread.
    * - 14
      - The 0.8 dB figure of case 8 (a prediction with n = 1) was printed by no bench, and the
        start-up bench loaded vcas with an ideal 1.12 pF capacitor in place of the steering

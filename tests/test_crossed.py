@@ -110,3 +110,12 @@ def test_printed_figure_that_differs_fails():
     _, shown, _, failures = crossed.collect(CASES, ["delay", "s11"], ["ss"], ["term_code"])
     assert shown == {"term_code": {"ss": 1.0}}
     assert len(failures) == 1 and "term_code is 2 in s11 but 1" in failures[0]
+
+
+def test_printed_row_reads_as_measured():
+    _, rows = crossed.read_run(CASES / "headroom" / "sf.log", "headroom", "sf")
+    assert rows["headroom_cs_top"] == {"status": "measured", "netlist": "schematic", "value": 0.2772,
+                                       "unit": "V", "limit": "no limit"}
+    assert rows["headroom_cs"]["status"] == "met"
+    assert crossed.limit_text("no limit", "V") == "printed, V"
+    assert crossed.cell(rows["headroom_line_top"]) == "0.6772"
