@@ -91,6 +91,12 @@ Far-end reflection floor
    also removes the DC path that the reading uses. The row stays open (see the design
    review, case 10).
 
+   Since the far ends became shunt-derived half-sections (see uneven tap spacing), the
+   reflection at 4.4 GHz is lower and fast_hot meets the row (0.055 at code 1). At tt the
+   reading picks code 3 (0.064) where code 4 gives 0.058, and at slow_cold code 5 (0.098)
+   where the best, code 7 at the end of the range, gives 0.062 (reflect bench, signoff run
+   of commit 55f9272).
+
 Whole-line image impedance was not usable
    sqrt(Zopen Zshort) of the whole four-section line jumps near 2.7 GHz, because the end
    nodes are not exactly half an interior node. The reflect bench takes the Bloch impedance

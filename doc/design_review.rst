@@ -101,14 +101,15 @@ the README.
        the reading picks code 1 (0.074) while code 0 gives 0.059 and meets the row. At
        slow_cold it picks code 5 (0.098) while the best is code 7 (0.072), at the end of the
        range. The DC reading cannot see the cap_cmim corner, which moves the line impedance
-       by about 5 %.
+       by about 5 %. With half-section far ends fast_hot meets the row (0.055), tt reads
+       0.064 where code 4 gives 0.058, and slow_cold 0.098 where code 7 gives 0.062.
      - medium
      - not fixed. The row stays pending with its three attempts (design notes) until the
        whole specification is built. A series capacitor in the gate termination removes the
        DC path of the pin reading, so the reading would have to move to the drain line.
      - reflect bench, which prints the worst over the band at every termination code beside
-       the trimmed one (best_code_worst), schematic run of commit 81b1c9b at tt,
-       slow_cold and fast_hot.
+       the trimmed one (best_code_worst), runs of commits 81b1c9b and 55f9272 at
+       tt, slow_cold and fast_hot.
    * - 11
      - Nothing checked that the code sets the tap weight. With b0 and b2 swapped on the unit
        row, corr still read 0.99999, because correlation after normalisation cannot see
