@@ -12,7 +12,7 @@ from model import chip, spice  # noqa: E402
 MARKER = "headroom_state"
 LINE_NODES = ["out_p", "out_n"] + [f"xdut.drain{node}_{half}" for node in range(1, 5) for half in ("p", "n")]
 # Schematic units are xtapK.xuJ.sp. The extracted core flattens them to xtap1.xuJ_sp and
-# names only the b0 unit's (xu4), because netgen cannot tell the b1 and b2 units apart.
+# names only the b0 unit's (xu4), because the b1 and the b2 units are interchangeable to netgen.
 SOURCE_NODES = r"xdut\.xtap[1-5]\.xu[1-7][._]s[pn]"
 SWEEP = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
 CS_LEAST = 0.3

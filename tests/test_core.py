@@ -1,4 +1,4 @@
-"""Core bench figure"""
+"""Figures of the core and reflect testbenches"""
 
 import shutil
 
@@ -63,3 +63,14 @@ def test_garbled_record_fails(folder):
     shutil.copy(CASES / "wrdata_garbled.txt", folder / "core_code7.txt")
     with pytest.raises(MeasureError):
         post.core()
+
+
+def test_reflect_without_run_log_fails(folder):
+    with pytest.raises(MeasureError):
+        post.reflect()
+
+
+def test_reflect_without_records_fails(folder):
+    (folder / "run.log").write_text("term_code = 3\n")
+    with pytest.raises(MeasureError):
+        post.reflect()
