@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), (met|missed|measured)(?: on the (\w+))?: (\S+)(?: (\S+))? \((.+)\) at (\S+)$")
+ROW = re.compile(r"^row (\w+), (met|missed|measured)(?: on the (\w+))?: (\S+)(?: (\S+))? \((.+)\) at (\S+)( \w+=\S+)?$")
 LIMIT_WORDS = {"at most": "≤", "at least": "≥"}
 
 
@@ -33,9 +33,12 @@ def read_run(log, bench, corner):
         match = ROW.match(line)
         if not match:
             raise CollectError(f"{log}: '{line}' is not a measured row")
-        name, status, netlist, value, unit, limit, where = match.groups()
+        name, status, netlist, value, unit, limit, where, setting = match.groups()
         if where != corner:
             raise CollectError(f"{log}: row {name} is at {where}, not {corner}")
+        # a row run with its own setting (at = {vdd = ...}) is kept apart from the plain one
+        if setting:
+            name += setting
         rows[name] = {"status": status, "netlist": netlist or "configured", "value": number(value, log),
                       "unit": unit or "", "limit": limit}
     if not rows:

@@ -119,3 +119,10 @@ def test_printed_row_reads_as_measured():
     assert rows["headroom_cs"]["status"] == "met"
     assert crossed.limit_text("no limit", "V") == "printed, V"
     assert crossed.cell(rows["headroom_line_top"]) == "0.6772"
+
+
+def test_row_with_its_own_setting_is_kept_apart():
+    _, rows = crossed.read_run(CASES / "headroom" / "sf.log", "headroom", "sf")
+    assert rows["headroom_line_low_supply vdd=1.14"]["status"] == "missed"
+    assert rows["headroom_line_low_supply vdd=1.14"]["value"] == 0.7342
+    assert "headroom_line_low_supply" not in rows
