@@ -68,7 +68,7 @@ Line nodes retuned for the drawn tap
    commit 55f9272, extracted tap 1).
 
 Far-end reflection floor
-   The reflect row (|gamma_g + gamma_d| at most 0.06 from 1 to 4.4 GHz) is not met after
+   The reflect row (\|gamma_g + gamma_d\| at most 0.06 from 1 to 4.4 GHz) is not met after
    three attempts:
 
    1. 56 ohm at code 0 and 3 % steps: the best code sat at the end of the range at both
@@ -204,3 +204,213 @@ Control-block values lost between analyses
    In ngspice a vector made with let belongs to the current plot and is gone after the next
    analysis, so the trim search first failed on its second step. Values that must survive an
    analysis are now kept in set variables.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once, outside CI, at the crossings of the
+specification's ranges that the three locked corners do not cover: ss at 1.14 V and -20 C
+with fast passives (ss_cold_bcs), ff at 1.14 V and 85 C with fast and with slow passives
+(ff_low_bcs, ff_low_wcs), and sf and fs at 1.2 V and 27 C. `make crossed` runs them from
+``benches/crossed.toml`` and writes the table below (schematic lines, bias and taps 2 to 5,
+extracted tap 1, commit 10815bb). The rows marked vdd=1.14 are the low-supply rows, which
+the crossed run takes at every crossing.
+
+Every locked row holds at every crossing. Two of the project's rows miss. The far-end
+reflection misses at ff_low_wcs, sf and fs, for the reason of the pending row. The drain
+line misses its 0.8 V budget at ff_low_bcs (0.734 V), because fast devices and low
+resistors raise the master current by about 35 % against the lowest supply. That case is
+now the row headroom_line_low_supply at fast_hot with the supply at 1.14 V, and it is
+pending. A first round on the design before these repairs (commit fb05f97) also showed the
+code step at ff_low_bcs taking 1.9 ns against its 2 ns row, which led to the larger vcas
+reservoir.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_bcs
+     - ff_low_bcs
+     - ff_low_wcs
+     - sf
+     - fs
+   * - startup: bias_startup
+     - ≤ 5 us
+     - 0.2567
+     - 0.1484
+     - 0.1518
+     - 0.1888
+     - 0.1819
+   * - codestep: code_settling
+     - ≤ 2 ns
+     - 0.1661
+     - 0.1481
+     - 0.1572
+     - 0.1433
+     - 0.1664
+   * - reflect: far_end_reflection
+     - ≤ 0.06
+     - 0.05668
+     - 0.05442
+     - **0.07583** missed
+     - **0.06333** missed
+     - **0.06487** missed
+   * - gd: group_delay_shift
+     - ≤ 3 ps
+     - 0.2219
+     - 0.2818
+     - 0.2966
+     - 0.242
+     - 0.2586
+   * - fir: tap_gain
+     - ≥ -12 dB
+     - -8.597
+     - -7.937
+     - -9.921
+     - -9.301
+     - -9.238
+   * - fir: fir_null
+     - ≥ 20 dB
+     - 25.16
+     - 24.75
+     - 37.12
+     - 29.88
+     - 30.15
+   * - s11: input_s11
+     - ≤ -10 dB
+     - -26.71
+     - -25.92
+     - -26.19
+     - -25.88
+     - -25.96
+   * - delay: tap_delay_min
+     - ≥ 45 ps
+     - 47.29
+     - 47.17
+     - 51.59
+     - 49.87
+     - 49.91
+   * - delay: tap_delay_max
+     - ≤ 55 ps
+     - 48.34
+     - 48.04
+     - 52.44
+     - 50.06
+     - 50.18
+   * - delay: tap_delay_spread
+     - ≤ 1.5 ps
+     - 1.056
+     - 0.8737
+     - 0.8454
+     - 0.1893
+     - 0.279
+   * - headroom: headroom_cs
+     - ≥ 0.3 V
+     - 0.3106
+     - 0.3024
+     - 0.3076
+     - 0.3568
+     - 0.346
+   * - headroom: headroom_line
+     - ≥ 0.8 V
+     - 0.8308
+     - **0.7342** missed
+     - 0.8107
+     - 0.8829
+     - 0.8761
+   * - headroom: headroom_cs_low_supply vdd=1.14
+     - ≥ 0.3 V
+     - 0.3106
+     - 0.3024
+     - 0.3076
+     - 0.323
+     - 0.3239
+   * - headroom: headroom_line_low_supply vdd=1.14
+     - ≥ 0.8 V
+     - 0.8308
+     - **0.7342** missed
+     - 0.8107
+     - 0.8228
+     - 0.8136
+   * - headroom: headroom_cs_top
+     - printed, V
+     - 0.2513
+     - 0.246
+     - 0.2446
+     - 0.2772
+     - 0.2709
+   * - headroom: headroom_line_top
+     - printed, V
+     - 0.6568
+     - 0.5729
+     - 0.6623
+     - 0.6749
+     - 0.6761
+   * - term_code (printed)
+     - 
+     - 1
+     - 1
+     - 6
+     - 3
+     - 3
+
+Run time of each bench in seconds, one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_bcs
+     - ff_low_bcs
+     - ff_low_wcs
+     - sf
+     - fs
+   * - startup
+     - 219
+     - 121
+     - 120
+     - 128
+     - 124
+   * - codestep
+     - 58
+     - 34
+     - 40
+     - 38
+     - 35
+   * - reflect
+     - 64
+     - 24
+     - 22
+     - 34
+     - 22
+   * - gd
+     - 18
+     - 8
+     - 9
+     - 11
+     - 7
+   * - fir
+     - 19
+     - 8
+     - 7
+     - 11
+     - 7
+   * - s11
+     - 25
+     - 8
+     - 9
+     - 13
+     - 9
+   * - delay
+     - 126
+     - 103
+     - 115
+     - 121
+     - 109
+   * - headroom
+     - 674
+     - 438
+     - 434
+     - 584
+     - 464

@@ -32,7 +32,7 @@ the README.
      - high
      - dtf_term with three binary legs, about 4 % per step, one code for all four far ends,
        set from the DC pin reading.
-     - fir bench (null depth), reflect bench (|gamma_g + gamma_d| against the loaded lines'
+     - fir bench (null depth), reflect bench (\|gamma_g + gamma_d\| against the loaded lines'
        Bloch impedance). The reflect row is not met yet, see case 10.
    * - 3
      - Position-dependent gain from the same echoes uses up the tap trim before mismatch, and
@@ -116,7 +116,7 @@ the README.
        amplitude (first-cut review, case 8).
      - high
      - corr prints each code's amplitude a_k, the projection of its pulse on the code-7 pulse,
-       and the row code_weights holds the worst |7 a_k - k| over codes 1 to 7 to 0.25 LSB.
+       and the row code_weights holds the worst \|7 a_k - k\| over codes 1 to 7 to 0.25 LSB.
        The weights bench prints the same figure from the 1 to 5 GHz transfer with eight
        mismatch samples.
      - corr bench and the row code_weights at every corner, the weights bench (printed), and
