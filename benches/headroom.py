@@ -19,23 +19,21 @@ CS_LEAST = 0.3
 LINE_LEAST = 0.8
 
 
-def state(label, pulse):
+def state(label):
     """Operating point with every node printed, and the least level of each drain-line node in a pulse."""
-    steps = [f"echo {MARKER} {label}", "op", "print all"]
-    if pulse:
-        steps.append("tran 2p 900p 0 2p")
-        steps += [f"let low_{index} = vecmin(v({node}))\nprint low_{index}" for index, node in enumerate(LINE_NODES)]
+    steps = [f"echo {MARKER} {label}", "op", "print all", "tran 2p 900p 0 2p"]
+    steps += [f"let low_{index} = vecmin(v({node}))\nprint low_{index}" for index, node in enumerate(LINE_NODES)]
     return "\n".join(steps)
 
 
-def levels(text, pulse):
-    """(least CS drain, least drain-line DC, least drain-line level in the pulse or None)."""
+def levels(text):
+    """(least CS drain, least drain-line DC, least drain-line level in the pulse)."""
     sources = spice.matching(text, SOURCE_NODES)
     taps = {int(re.search(r"xtap(\d)", name)[1]) for name in sources}
     if taps != set(chip.TAPS) or len(sources) < 2 * len(taps):
         raise spice.SpiceError(f"found transconductor drains of taps {sorted(taps)} only, {len(sources)} in all")
     lines = spice.values(text, LINE_NODES)
-    lowest = min(spice.values(text, [f"low_{index}" for index in range(len(LINE_NODES))]).values()) if pulse else None
+    lowest = min(spice.values(text, [f"low_{index}" for index in range(len(LINE_NODES))]).values())
     return min(sources.values()), min(lines.values()), lowest
 
 
@@ -58,19 +56,19 @@ def main():
 
     # Settle the trims, then every tap at code 7
     steps = chip.search_steps(targets) + [chip.set_code(position, 7) for position in chip.TAPS]
-    steps.append(state("settled", pulse=True))
+    steps.append(state("settled"))
     steps.append(chip.set_trims([1.0] * 5))
-    steps.append(state("top", pulse=True))
+    steps.append(state("top"))
     for trim in SWEEP:
-        steps += [chip.set_trims([trim] * 5), state(f"sweep{trim:g}", pulse=True)]
+        steps += [chip.set_trims([trim] * 5), state(f"sweep{trim:g}")]
     log = chip.session("headroom", steps)
     parts = spice.section(log, MARKER)
     # the states print every node, trim pins included, so take the search's own figures
     trims = spice.values(parts[""], [f"trim{position}" for position in chip.TAPS])
 
-    settled = levels(parts["settled"], pulse=True)
-    top = levels(parts["top"], pulse=True)
-    sweep = [(trim, levels(parts[f"sweep{trim:g}"], pulse=True)) for trim in SWEEP]
+    settled = levels(parts["settled"])
+    top = levels(parts["top"])
+    sweep = [(trim, levels(parts[f"sweep{trim:g}"])) for trim in SWEEP]
     print(f"headroom: settled trims {chip.listed(trims.values(), '.3f')} V")
     for trim, (source, line, lowest) in sweep:
         print(f"headroom: all trims at {trim:.1f} V, CS drain {source:.3f} V, drain line {line:.3f} V DC "

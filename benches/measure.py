@@ -119,7 +119,6 @@ def correlation(a, b):
     return float(np.dot(a, b)) / norm
 
 
-
 def projection(pulse, reference):
     """Amplitude of a pulse along a reference pulse on the same grid, <pulse, reference> / <reference, reference>."""
     pulse, reference = np.asarray(pulse, float), np.asarray(reference, float)
@@ -143,6 +142,7 @@ def weight_error_lsb(amplitudes, full_code):
             raise MeasureError(f"code {code!r} with amplitude {amplitude!r} is not a code from 1 to {full_code}")
         worst = max(worst, abs(full_code * amplitude - code))
     return worst
+
 
 # Spectra
 

@@ -177,6 +177,8 @@ def reflect():
     except spice.SpiceError as error:
         raise measure.MeasureError(f"run.log: {error}") from None
     worst = {code: reflection_pair(code) for code in range(8)}
+    if trimmed not in worst:
+        raise measure.MeasureError(f"run.log: term_code {trimmed:g} is not a code from 0 to 7")
     best = min(worst, key=worst.get)
     print(f"reflect: trimmed code {trimmed:.0f}, best code in hindsight {best}")
     report("best_code_worst", worst[best])
