@@ -4,16 +4,21 @@
 .control
 .include term_trim.inc
 
-* Tap 1 alone at code 7
-alter vcode1_0 dc = $supply
-alter vcode1_1 dc = $supply
-alter vcode1_2 dc = $supply
-ac lin 81 0.5g 4.5g
-let transfer = v(out_p)-v(out_n)
-wrdata fir_tap1.txt real(transfer) imag(transfer)
+* Run each tap alone at code 7
+foreach tap 1 2 3 4 5
+  alter vcode{$tap}_0 dc = $supply
+  alter vcode{$tap}_1 dc = $supply
+  alter vcode{$tap}_2 dc = $supply
+  ac lin 81 0.5g 4.5g
+  let transfer = v(out_p)-v(out_n)
+  wrdata fir_tap{$tap}.txt real(transfer) imag(transfer)
+  alter vcode{$tap}_0 dc = 0
+  alter vcode{$tap}_1 dc = 0
+  alter vcode{$tap}_2 dc = 0
+end
 
 * All taps at code 7
-foreach tap 2 3 4 5
+foreach tap 1 2 3 4 5
   alter vcode{$tap}_0 dc = $supply
   alter vcode{$tap}_1 dc = $supply
   alter vcode{$tap}_2 dc = $supply

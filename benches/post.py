@@ -115,6 +115,10 @@ def s11():
 
 
 def fir():
+    for tap in range(1, 6):
+        frequency, (real, imaginary) = spectrum(f"fir_tap{tap}.txt", 2)
+        level = measure.level_db(frequency, np.hypot(real, imaginary), 2e9)
+        print(f"fir: tap {tap} alone at code 7, {level:.2f} dB at 2 GHz")
     frequency, (real, imaginary) = spectrum("fir_tap1.txt", 2)
     report("tap1_gain_db", measure.level_db(frequency, np.hypot(real, imaginary), 2e9))
     frequency, (real, imaginary) = spectrum("fir_all.txt", 2)
