@@ -190,7 +190,20 @@ Headroom limits the trim range
    that the headroom bench prints, and the README states that range. At fast_hot with the
    supply at 1.14 V (the crossed corner ff_low_bcs) the settled trims already leave the line
    at 0.734 V, because fast devices and low resistors raise the master current. That case is
-   a row of its own and stays pending.
+   the row headroom_line_low_supply, and the next note gives its fix.
+
+Drain line under its budget at the low supply
+   The trim first held each corner's own mean tap current, and the constant-gm master gives
+   fast devices with low resistors about 35 % more current than tt (1.37 mA per half at
+   the reading code against 1.02 mA, headroom bench at fast_hot with the supply at 1.14 V).
+   With every tap at code 7 the drain line fell to 0.734 V in the pulse. The trim target
+   now holds the mean tap current at or below the specification's 0.25 mA per unit half
+   (1.0 mA at code 4), so at fast corners the trim search brings the currents down to
+   that level, and elsewhere it still keeps the corner's own mean. The line then reads
+   0.829 V and the CS drain 0.347 V at fast_hot with 1.14 V, and 0.948 V and 0.391 V at
+   fast_hot (headroom bench). The taps keep their ratios, so no row moves the wrong way,
+   but a trimmed tap at the fast corners has about 1.4 dB less gain than at tt, which the
+   datasheet states. This was the first attempt on the row, and it met it.
 
 Model and testbenches
 ---------------------

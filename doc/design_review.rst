@@ -157,3 +157,13 @@ the README.
        references and vcas charges real drivers. No cell comment refers to the plan.
      - predict bench (printed), startup bench and the row bias_startup at every corner, and
        the planted start-up fault.
+   * - 15
+     - The drain line missed its 0.8 V budget with fast devices at the low supply (0.734 V
+       at fast_hot with 1.14 V), because the trim kept each corner's mean tap current and
+       the constant-gm master draws about 35 % more there.
+     - medium
+     - The trim target caps the mean tap current at the specification's 0.25 mA per unit
+       half. At fast corners the trimmed gain is then about 1.4 dB below tt.
+     - headroom bench, rows headroom_line_low_supply and headroom_cs_low_supply at fast_hot
+       with the supply at 1.14 V, and tests/test_equations.py, which checks that the cap
+       scales the targets only where it binds.

@@ -7,6 +7,10 @@ from . import equations, positions, spice, tap
 FREQUENCY = 2e9
 TAPS = range(1, 6)
 READING_CODE = 4
+# The specification's 0.25 mA per unit half at the reading code. The trim never sets the mean
+# tap current above it, because fast devices with low resistors raise the master current by up
+# to 35 % and the drain line would then drop below its headroom at the low supply.
+CURRENT_CEILING = 0.25e-3 * READING_CODE
 SEARCH_STEPS = 10
 TRIM_RANGE = (0.2, 1.0)
 
@@ -68,7 +72,9 @@ def untrimmed_targets(label="before"):
     block, transresistances, transfers = factors()
     steps = [baseline()] + [reading_and_gain(position, label) for position in TAPS]
     readings, gains = taps_measured(session(f"trim_{label}", steps), label)
-    targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"])
+    targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"], CURRENT_CEILING)
+    current = equations.mean(equations.tap_currents(readings, transresistances))
+    print(f"trim: mean tap current {current * 1e3:.3f} mA against a ceiling of {CURRENT_CEILING * 1e3:.3f} mA")
     print(f"trim: readings {listed([value * 1e3 for value in readings], '.2f')} mV, "
           f"targets {listed([value * 1e3 for value in targets], '.2f')} mV")
     return readings, gains, targets

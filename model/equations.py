@@ -56,10 +56,12 @@ def prediction_error_db(predicted, measured):
     return max(abs(guess - truth) for guess, truth in zip(predicted, measured))
 
 
-def trim_targets(readings, transresistances, transfers, exponent):
-    """D_k = R_k * mean(I) * (mean(T) / T_k)^(1/n), so a lossier position draws more current."""
+def trim_targets(readings, transresistances, transfers, exponent, ceiling=math.inf):
+    """D_k = R_k * min(mean(I), ceiling) * (mean(T) / T_k)^(1/n), so a lossier position draws more current."""
     transresistances, transfers = _checked(transresistances, "transresistances"), _checked(transfers, "transfers")
-    current = mean(tap_currents(readings, transresistances))
+    if not ceiling > 0:
+        raise ValueError("the current ceiling must be positive")
+    current = min(mean(tap_currents(readings, transresistances)), ceiling)
     transfer = mean(transfers)
     if not 0 < exponent <= 1:
         raise ValueError("the exponent must lie in (0, 1]")

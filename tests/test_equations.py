@@ -25,6 +25,15 @@ def test_trim_targets_known_answer_and_equal_gains():
     assert gains[0] == pytest.approx(gains[1])
 
 
+def test_ceiling_scales_targets_only_when_it_binds():
+    free = equations.trim_targets([2, 8], [1, 2], [1, 0.5], 0.5, ceiling=10)
+    assert free == pytest.approx([1.6875, 13.5])
+    capped = equations.trim_targets([2, 8], [1, 2], [1, 0.5], 0.5, ceiling=1.5)
+    assert capped == pytest.approx([1.6875 * 0.5, 13.5 * 0.5])
+    with pytest.raises(ValueError):
+        equations.trim_targets([2, 8], [1, 2], [1, 0.5], 0.5, ceiling=0)
+
+
 def test_lossier_position_draws_more_current():
     targets = equations.trim_targets([1, 1, 1], [1, 1, 1], [1.0, 0.9, 0.8], 0.6)
     assert targets[0] < targets[1] < targets[2]

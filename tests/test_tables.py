@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import tables  # noqa: E402
+
+SPEC = {"name": "trimmed_spread", "figure": "trim.spread_after_db", "about": "spread", "unit": "dB", "max": 0.5}
+
+
+def write(folder, text, name="command.log"):
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_give_their_range_in_either_order(tmp_path, order):
+    for index, number in enumerate([0.25, 0.125][::order], 1):
+        write(tmp_path / "trim" / f"tt_sample_{index}", f"trim: gains\nspread_after_db = {number}\n")
+    assert tables.figure(tmp_path, SPEC, "tt") == "0.125 to 0.25"
+
+
+def test_last_printed_value_and_no_other_corner(tmp_path):
+    write(tmp_path / "trim" / "tt", "spread_after_db = 9\nspread_after_db = 0.5\n", "post.log")
+    write(tmp_path / "trim" / "tt_vdd_1.14", "spread_after_db = 7\n")
+    assert tables.figure(tmp_path, SPEC, "tt") == "0.5"
+    assert tables.figure(tmp_path, dict(SPEC, at={"vdd": 1.14}), "tt") == "7"
+    assert tables.figure(tmp_path, SPEC, "fast_hot") == ""
+
+
+@pytest.mark.parametrize("text", ["", "spread_after_db = \n", "spread_after_db = nan\n", "spread_after = 0.2\n"])
+def test_missing_or_garbled_figure_fails(tmp_path, text):
+    write(tmp_path / "trim" / "tt", text)
+    with pytest.raises(tables.TableError):
+        tables.figure(tmp_path, SPEC, "tt")
+
+
+def test_limits_read_as_bounds():
+    assert tables.limit({"max": 0.5, "unit": "dB"}) == "≤ 0.5 dB"
+    assert tables.limit({"min": -12, "unit": "dB"}) == "≥ -12 dB"
+    assert tables.limit({"stretch": True}) == "printed"
