@@ -248,3 +248,36 @@ def end_reflection(bloch, shunt, end, current_in, termination, injected=1.0):
     excess = (injected + current_in) / end - 1 / termination - shunt / 2
     load = 1 / (1 / termination + excess)
     return (load - bloch) / (load + bloch)
+
+
+# After the pulse
+
+def echo(t, y, after, window):
+    """(delay, size) of the largest excursion of the peak's own sign within the window after the peak.
+
+    The delay counts from the peak and the size is a fraction of the peak. The window's start
+    must clear the pulse's own trailing edge.
+    """
+    t, y = _checked(t, y)
+    when, height = peak(t, y)
+    shown = (t >= when + after) & (t <= when + window)
+    if shown.sum() < 3:
+        raise MeasureError("fewer than three points in the echo window")
+    relative = y[shown] / height
+    index = int(np.argmax(relative))
+    return float(t[shown][index] - when), float(relative[index])
+
+
+def decay_time(t, y, start, end):
+    """Time constant of an exponential decay, from a straight-line fit to ln|y| between start and end."""
+    t, y = _checked(t, y)
+    shown = (t >= start) & (t <= end)
+    if shown.sum() < 3:
+        raise MeasureError("fewer than three points in the decay window")
+    magnitude = np.abs(y[shown])
+    if np.any(magnitude == 0) or len(set(np.sign(y[shown]))) != 1:
+        raise MeasureError("the decay crosses zero, so it is no single exponential")
+    slope = np.polyfit(t[shown], np.log(magnitude), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the record grows over the decay window")
+    return float(-1 / slope)

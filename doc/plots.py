@@ -169,6 +169,35 @@ def tail(run, folder, note):
     print(f"plots: wrote {folder / 'tail.png'}")
 
 
+def aftermath(run, corner):
+    """Print what follows the pulse and the output common mode over code, for the datasheet's text."""
+    folder = run / "tail" / corner
+    time, (positive, negative) = measure.read_wrdata(folder / "tail.txt", 2)
+    quiet = time < 100 * PS
+    differential = positive - negative
+    differential = differential - differential[quiet].mean()
+    common = (positive + negative) / 2
+    common = common - common[quiet].mean()
+    when, height = measure.peak(time, differential)
+    pulse_span = time < when + 300 * PS
+    kick = np.max(np.abs(common[pulse_span])) / abs(height)
+    delay, size = measure.echo(time, differential, 150 * PS, 600 * PS)
+    ringing = (time >= when + 350 * PS) & (time <= when + 1.3e-9)
+    tail_level = float(np.interp(2e-9, time, differential)) / height
+    decay = measure.decay_time(time, differential, 4e-9, 25e-9)
+    print(f"plots: {corner}: tap 1 at code 7 peaks at {height / MV:.2f} mV, common-mode kick {100 * kick:.1f} %, "
+          f"echo {100 * size:.1f} % at {delay / PS:.0f} ps after the peak, "
+          f"{100 * np.min(differential[ringing] / height):.2f} to {100 * np.max(differential[ringing] / height):.2f} % "
+          f"from 0.35 to 1.3 ns after it, tail {100 * tail_level:.2f} % at 2 ns decaying with {decay / 1e-9:.1f} ns")
+    log = (folder / "run.log").read_text()
+    found = dict(re.findall(r"(?m)^common_code(\d) = (\S+)$", log))
+    if sorted(found) != [str(code) for code in range(8)]:
+        raise measure.MeasureError(f"{folder / 'run.log'}: common-mode levels of codes {sorted(found)}, expected 0 to 7")
+    levels = [float(found[str(code)]) for code in range(8)]
+    print(f"plots: {corner}: output common mode at codes 0 to 7 of tap 1 "
+          + " ".join(f"{level:.4f}" for level in levels) + " V")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a datasheet run")
@@ -178,6 +207,8 @@ def main():
     arguments.out.mkdir(parents=True, exist_ok=True)
     for draw in (pulse_over_code, tap_transfers, five_taps, input_match, group_delay, trim_spread, tail):
         draw(arguments.run, arguments.out, arguments.note)
+    for corner in CORNERS:
+        aftermath(arguments.run, corner)
 
 
 if __name__ == "__main__":

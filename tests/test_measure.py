@@ -319,3 +319,33 @@ def test_end_reflection_counts_excess_capacitance():
 def test_end_reflection_refuses_zero():
     with pytest.raises(MeasureError):
         measure.end_reflection(np.array([50.0]), np.array([0.01]), np.array([0.0]), np.array([0.3]), np.array([50.0]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_echo_finds_delay_and_size_of_either_polarity(sign):
+    t = np.arange(0, 1.5e-9, 1e-12)
+    y = sign * (np.exp(-0.5 * ((t - 200e-12) / 34e-12) ** 2) + 0.04 * np.exp(-0.5 * ((t - 470e-12) / 34e-12) ** 2)
+                - 0.02 * np.exp(-0.5 * ((t - 700e-12) / 34e-12) ** 2))
+    delay, size = measure.echo(t, y, 150e-12, 700e-12)
+    assert delay == pytest.approx(270e-12, abs=2e-12)
+    assert size == pytest.approx(0.04, rel=0.02)
+
+
+def test_echo_needs_a_window():
+    t = np.arange(0, 400e-12, 1e-12)
+    y = np.exp(-0.5 * ((t - 200e-12) / 34e-12) ** 2)
+    with pytest.raises(MeasureError):
+        measure.echo(t, y, 300e-12, 700e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_time_known_answer(sign):
+    t = np.linspace(0, 30e-9, 301)
+    assert measure.decay_time(t, sign * 0.007 * np.exp(-t / 12e-9), 4e-9, 25e-9) == pytest.approx(12e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("y", [lambda t: np.exp(t / 12e-9), lambda t: np.cos(t / 3e-9)])
+def test_decay_time_refuses_growth_or_zero_crossing(y):
+    t = np.linspace(0, 30e-9, 301)
+    with pytest.raises(MeasureError):
+        measure.decay_time(t, y(t), 4e-9, 25e-9)
