@@ -2,11 +2,12 @@
 
 CONFIG := signoff/dtf5.toml
 BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom
+DECODER_BENCHES := logic flow
 PYTHON := python3
 
-.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs $(BENCHES)
+.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs $(BENCHES) $(DECODER_BENCHES)
 
-all: deps layout $(BENCHES)
+all: deps layout $(BENCHES) $(DECODER_BENCHES)
 
 deps:
 	@command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
@@ -21,6 +22,10 @@ pulse:
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
+
+# The decoder's benches take no corner
+$(DECODER_BENCHES):
+	signoff sim $(CONFIG) $@
 
 test: deps layout unit signoff pending
 
