@@ -1,10 +1,10 @@
 # dtf5 build and sign-off
 
 CONFIG := signoff/dtf5.toml
-BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom
+BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model
 PYTHON := python3
 
-.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs $(BENCHES)
+.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs model-records $(BENCHES)
 
 all: deps layout $(BENCHES)
 
@@ -63,3 +63,21 @@ build/crossed/%/seconds:
 	echo $$status > $(@D)/status; \
 	awk "BEGIN { printf \"%.1f\\n\", $$(date +%s.%N) - $$start }" > $@; \
 	echo "crossed: $$bench at $$corner done in $$(cat $@) s, exit $$status"
+
+# Model records, outside CI
+RECORDS_CONFIG := benches/records.toml
+RECORDS_CORNERS := tt slow_cold fast_hot
+
+# signoff empties its output folder first, so each corner's log and exit status go beside it
+model-records:
+	rm -rf build/records
+	@mkdir -p build/records
+	@for corner in $(RECORDS_CORNERS); do \
+	  echo "model records: $$corner"; \
+	  signoff sim $(RECORDS_CONFIG) model_records --corner $$corner -j 1 --out build/records/$$corner \
+	    > build/records/$$corner.log 2>&1; \
+	  echo $$? > build/records/$$corner.status; \
+	  echo "model records: $$corner done, exit $$(cat build/records/$$corner.status)"; \
+	done
+	$(PYTHON) benches/model_records.py --collect build/records --corners $(RECORDS_CORNERS) --out doc/model_records.txt \
+		--commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches model || echo -modified)

@@ -1,1 +1,1 @@
-"""dtf5 model: per-position line factors, the tap exponent, DC prediction and trim."""
+"""dtf5 model: tap blocks, line factors, pulse response, noise, mismatch and trim."""

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such (vector|device)|"
                     r"unable to find definition|cannot (open|alter)|measure .* failed|undefined parameter|"
@@ -84,3 +86,48 @@ def matching(text, pattern):
     if not found:
         raise SpiceError(f"the run printed no value named like {pattern}")
     return found
+
+
+def record(name, columns, frequencies):
+    """The y columns of a wrdata file in the run folder, checked against the expected x grid."""
+    path = folder() / name
+    if not path.is_file():
+        raise SpiceError(f"{name}: the run wrote no such record")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise SpiceError(f"{name}:{number}: not a row of numbers") from None
+    if not rows or any(len(row) != 2 * columns for row in rows):
+        raise SpiceError(f"{name}: expected rows of {2 * columns} numbers")
+    data = np.array(rows)
+    expected = np.asarray(frequencies, float)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{name}: holds a value that is not finite")
+    if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=1e-6):
+        raise SpiceError(f"{name}: its frequencies are not the model's grid")
+    return [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def complex_record(name, frequencies):
+    real, imaginary = record(name, 2, frequencies)
+    return real + 1j * imaginary
+
+
+def real_record(name, frequencies):
+    (values,) = record(name, 1, frequencies)
+    return values
+
+
+def grid(frequencies):
+    """(points, start, stop) of a uniform frequency grid, which ngspice's ac lin reproduces."""
+    frequencies = list(frequencies)
+    if len(frequencies) < 3 or frequencies[0] <= 0:
+        raise ValueError("the grid needs three or more positive frequencies")
+    step = (frequencies[-1] - frequencies[0]) / (len(frequencies) - 1)
+    if any(abs(frequency - (frequencies[0] + index * step)) > 1e-6 * step for index, frequency in enumerate(frequencies)):
+        raise ValueError("the frequency grid is not uniform")
+    return len(frequencies), frequencies[0], frequencies[-1]
