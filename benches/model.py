@@ -19,6 +19,8 @@ RECORD_END = 450 * PS
 DELAY_END = 900 * PS
 COMPARED_CODES = (1, 4, 7)
 NOISE_BAND = (0.1e9, 10e9)
+FIR_BAND = (0.5e9, 4.5e9)
+FIR_STEP = 10e6
 DRAWS = 1000
 SEED = 5
 
@@ -79,7 +81,22 @@ def spread(model):
           f"95th percentile {np.percentile(before, 95):.2f} dB; trimmed median {np.median(after):.3f} dB, "
           f"95th percentile {np.percentile(after, 95):.3f} dB (the transistors' figures, 8 samples, "
           f"come from the trim bench)")
-    return nominal, float(np.median(before))
+    return nominal, float(np.median(before)), float(np.median(after))
+
+
+def transfers(model):
+    """Tap 1 alone and all five taps at code 7, as the fir bench measures them."""
+    # The differential source is twice in_p's, so 2 H w Z is S21 for 1 V open circuit per half
+    alone = 2 * model.gains(7)[0]
+    weights = model.weights([7] * 5)
+    total = 2 * sum(gate * weight * drain for gate, weight, drain in zip(model.gates, weights, model.drains))
+    fine = np.arange(FIR_BAND[0], FIR_BAND[1] + FIR_STEP / 2, FIR_STEP)
+    magnitude = np.abs(np.interp(fine, model.frequencies, total.real) + 1j * np.interp(fine, model.frequencies, total.imag))
+    gain = 20 * np.log10(alone)
+    depth = measure.null_depth(fine, magnitude, 1e9, 3.6e9, 4.4e9)
+    print(f"model: tap 1 alone at code 7 {gain:.2f} dB at 2 GHz, all taps at code 7 null {depth:.1f} dB "
+          f"between 3.6 and 4.4 GHz below 1 GHz (the transistors' figures come from the fir bench)")
+    return gain, depth
 
 
 def noise(model):
@@ -93,12 +110,17 @@ def main():
     model = corner.Model(*zip(*pulse.points()))
     error = compare(model)
     steps = delays(model)
-    nominal, median = spread(model)
+    nominal, median, trimmed = spread(model)
+    gain, depth = transfers(model)
     total = noise(model)
     print(f"delay_min_ps = {min(steps):.4f}")
     print(f"delay_max_ps = {max(steps):.4f}")
+    print(f"delay_spread_ps = {measure.spread(steps):.4f}")
+    print(f"tap1_gain_db = {gain:.4f}")
+    print(f"null_depth_db = {depth:.4f}")
     print(f"spread_nominal_db = {nominal:.4f}")
     print(f"spread_before_median_db = {median:.4f}")
+    print(f"spread_after_median_db = {trimmed:.4f}")
     print(f"noise_uv = {total * 1e6:.4f}")
     print(f"peak_error_pct = {error:.4f}")
 

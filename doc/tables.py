@@ -17,12 +17,13 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # The model's own figure for a row, where the model bench prints one
 MODEL_FIGURES = {
-    "tap_delay_min": "model.adjacent_min_ps",
-    "tap_delay_max": "model.adjacent_max_ps",
-    "tap_delay_spread": "model.spread_ps",
+    "tap_delay_min": "model.delay_min_ps",
+    "tap_delay_max": "model.delay_max_ps",
+    "tap_delay_spread": "model.delay_spread_ps",
     "tap_gain": "model.tap1_gain_db",
     "fir_null": "model.null_depth_db",
-    "untrimmed_spread": "model.spread_before_db",
+    "trimmed_spread": "model.spread_after_median_db",
+    "untrimmed_spread": "model.spread_before_median_db",
 }
 
 
