@@ -1,5 +1,5 @@
-* dtf5 distributed transversal filter
-.subckt dtf5 in_p in_n out_p out_n
+* dtf_filter analog filter
+.subckt dtf_filter in_p in_n out_p out_n
 + code1_0 code1_1 code1_2 code2_0 code2_1 code2_2 code3_0 code3_1 code3_2
 + code4_0 code4_1 code4_2 code5_0 code5_1 code5_2
 + term0 term1 term2 trim1 trim2 trim3 trim4 trim5 vdd vss
@@ -21,4 +21,4 @@ xtap5 gate4_p gate4_n drain4_p drain4_n code5_0 code5_1 code5_2 trim5 ibias5 vca
 
 * master bias and cascode rail
 xbias ibias1 ibias2 ibias3 ibias4 ibias5 vcas vdd vss dtf_bias
-.ends dtf5
+.ends dtf_filter
