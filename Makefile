@@ -1,7 +1,7 @@
 # dtf5 build and sign-off
 
 CONFIG := signoff/dtf5.toml
-BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom
+BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom testmode
 PYTHON := python3
 
 .PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs $(BENCHES)

@@ -248,3 +248,16 @@ def end_reflection(bloch, shunt, end, current_in, termination, injected=1.0):
     excess = (injected + current_in) / end - 1 / termination - shunt / 2
     load = 1 / (1 / termination + excess)
     return (load - bloch) / (load + bloch)
+
+
+# Levels
+
+def window_mean(t, y, start, end):
+    """Time average of y from start to end, trapezoidal over the record's own points."""
+    t, y = _checked(t, y)
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s is not inside the record")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
