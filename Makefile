@@ -1,7 +1,7 @@
 # dtf5 build and sign-off
 
 CONFIG := signoff/dtf5.toml
-BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model
+BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model testmode
 DECODER_BENCHES := logic flow
 PYTHON := python3
 

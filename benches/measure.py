@@ -281,3 +281,16 @@ def decay_time(t, y, start, end):
     if slope >= 0:
         raise MeasureError("the record grows over the decay window")
     return float(-1 / slope)
+
+
+# Levels
+
+def window_mean(t, y, start, end):
+    """Time average of y from start to end, trapezoidal over the record's own points."""
+    t, y = _checked(t, y)
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s is not inside the record")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
