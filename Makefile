@@ -5,7 +5,7 @@ BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim pre
 DECODER_BENCHES := logic flow
 PYTHON := python3
 
-.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs model-records $(BENCHES) $(DECODER_BENCHES)
+.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs model-records datasheet datasheet-runs $(BENCHES) $(DECODER_BENCHES)
 
 all: deps layout $(BENCHES) $(DECODER_BENCHES)
 
@@ -86,3 +86,19 @@ model-records:
 	done
 	$(PYTHON) benches/model_records.py --collect build/records --corners $(RECORDS_CORNERS) --out doc/model_records.txt \
 		--commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches model || echo -modified)
+
+# Datasheet runs and curves, outside CI. The extracted figures come from a whole sign-off run
+# of the same commit (build/signoff/dtf5), the schematic ones from a run with every block at
+# schematic.
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model testmode
+DATASHEET_NOTE = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches model rtl || echo -modified)
+
+datasheet-runs:
+	signoff sim --schematic --out build/datasheet/schematic $(DATASHEET_CONFIG) $(DATASHEET_BENCHES)
+	signoff sim --out build/datasheet/tail -j 3 $(DATASHEET_CONFIG) tail --corner tt,slow_cold,fast_hot
+
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) doc/plots.py build/signoff/dtf5/spec --tail build/datasheet/tail/spec --note "records of commit $(DATASHEET_NOTE)"
+	$(PYTHON) doc/tables.py build/datasheet/schematic/spec build/signoff/dtf5/spec --note "Schematic: signoff sim --schematic of commit $(DATASHEET_NOTE). Extracted tap 1: signoff run signoff/dtf5.toml of the same commit. Model: the model bench of the extracted run."

@@ -201,14 +201,16 @@ def aftermath(run, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a datasheet run")
+    parser.add_argument("--tail", type=Path, required=True, help="the spec folder of the tail bench's run")
     parser.add_argument("--note", required=True, help="the run that made the records, printed on every plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for draw in (pulse_over_code, tap_transfers, five_taps, input_match, group_delay, trim_spread, tail):
+    for draw in (pulse_over_code, tap_transfers, five_taps, input_match, group_delay, trim_spread):
         draw(arguments.run, arguments.out, arguments.note)
+    tail(arguments.tail, arguments.out, arguments.note)
     for corner in CORNERS:
-        aftermath(arguments.run, corner)
+        aftermath(arguments.tail, corner)
 
 
 if __name__ == "__main__":
