@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transconductor drain and drain-line levels with every tap at code 7."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -52,6 +53,9 @@ def highest_trim(sweep):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="also sweep a common trim and print the highest that holds")
+    arguments = parser.parse_args()
     _, _, targets = chip.untrimmed_targets()
 
     # Settle the trims, then every tap at code 7
@@ -59,7 +63,8 @@ def main():
     steps.append(state("settled"))
     steps.append(chip.set_trims([1.0] * 5))
     steps.append(state("top"))
-    for trim in SWEEP:
+    sweep = SWEEP if arguments.sweep else []
+    for trim in sweep:
         steps += [chip.set_trims([trim] * 5), state(f"sweep{trim:g}")]
     log = chip.session("headroom", steps)
     parts = spice.section(log, MARKER)
@@ -68,17 +73,21 @@ def main():
 
     settled = levels(parts["settled"])
     top = levels(parts["top"])
-    sweep = [(trim, levels(parts[f"sweep{trim:g}"])) for trim in SWEEP]
     print(f"headroom: settled trims {chip.listed(trims.values(), '.3f')} V")
-    for trim, (source, line, lowest) in sweep:
-        print(f"headroom: all trims at {trim:.1f} V, CS drain {source:.3f} V, drain line {line:.3f} V DC "
-              f"and {lowest:.3f} V in the pulse")
-    highest = highest_trim(sweep)
     print(f"cs_min_v = {settled[0]:.4f}")
     print(f"line_dc_min_v = {settled[1]:.4f}")
     print(f"line_min_v = {settled[2]:.4f}")
     print(f"cs_min_top_v = {top[0]:.4f}")
     print(f"line_min_top_v = {top[2]:.4f}")
+    if not sweep:
+        return
+
+    # Sweep a common trim for the range that the datasheet states
+    swept = [(trim, levels(parts[f"sweep{trim:g}"])) for trim in sweep]
+    for trim, (source, line, lowest) in swept:
+        print(f"headroom: all trims at {trim:.1f} V, CS drain {source:.3f} V, drain line {line:.3f} V DC "
+              f"and {lowest:.3f} V in the pulse")
+    highest = highest_trim(swept)
     if highest is None:
         raise ValueError("the budgets do not hold even at the lowest trim of the sweep")
     print(f"trim_max_v = {highest:.4f}")
