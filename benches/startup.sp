@@ -52,9 +52,9 @@ let current_ua = 1e6 * current
 set reference = "$&current"
 echo reference_ua = $&current_ua
 
-* run all three cases together
+* Run all three cases together. A 50 ns step limit resolves settling far below the 5 us row.
 let stop = ramp_slow + span
-tran 2n $&stop 0 10n
+tran 2n $&stop 0 50n
 let reference = $reference
 let band = 0.05 * abs(reference)
 
