@@ -113,6 +113,11 @@ def main():
     nominal, median, trimmed = spread(model)
     gain, depth = transfers(model)
     total = noise(model)
+    print(f"term_code = {model.term_code:.0f}")
+    print(f"exponent = {model.exponent:.4f}")
+    for position, (resistance, transfer) in enumerate(zip(model.transresistances, model.transfers), 1):
+        print(f"transresistance{position}_ohm = {resistance:.4f}")
+        print(f"transfer{position}_ohm = {transfer:.4f}")
     print(f"delay_min_ps = {min(steps):.4f}")
     print(f"delay_max_ps = {max(steps):.4f}")
     print(f"delay_spread_ps = {measure.spread(steps):.4f}")

@@ -41,3 +41,26 @@ def test_limits_read_as_bounds():
     assert tables.limit({"max": 0.5, "unit": "dB"}) == "≤ 0.5 dB"
     assert tables.limit({"min": -12, "unit": "dB"}) == "≥ -12 dB"
     assert tables.limit({"stretch": True}) == "printed"
+
+
+def test_factors_table_reads_every_corner(tmp_path):
+    for corner, code in (("tt", 3), ("slow_cold", 5), ("fast_hot", 1)):
+        figures = [f"term_code = {code}", "exponent = 0.6255"]
+        figures += [f"transresistance{k}_ohm = {27 - k}" for k in range(1, 6)]
+        figures += [f"transfer{k}_ohm = {13 - k / 10}" for k in range(1, 6)]
+        write(tmp_path / "model" / corner, "\n".join(figures) + "\n")
+    lines = tables.factors(tmp_path).splitlines()
+    assert lines[2] == "| tt | 3 | 0.625 | 26.00 25.00 24.00 23.00 22.00 | 12.900 12.800 12.700 12.600 12.500 |"
+    assert lines[4].startswith("| fast_hot | 1 |")
+
+
+def test_factors_table_fails_without_a_corner(tmp_path):
+    write(tmp_path / "model" / "tt", "term_code = 3\n")
+    with pytest.raises(tables.TableError):
+        tables.factors(tmp_path)
+
+
+def test_markers_must_appear_once():
+    assert tables.replaced("a<b>old<e>c", "<b>", "<e>", "new", "doc") == "a<b>\nnew\n<e>c"
+    with pytest.raises(tables.TableError):
+        tables.replaced("a<b>old<e>c<b>", "<b>", "<e>", "new", "doc")
