@@ -64,3 +64,24 @@ def test_markers_must_appear_once():
     assert tables.replaced("a<b>old<e>c", "<b>", "<e>", "new", "doc") == "a<b>\nnew\n<e>c"
     with pytest.raises(tables.TableError):
         tables.replaced("a<b>old<e>c<b>", "<b>", "<e>", "new", "doc")
+
+
+def test_readme_results_take_status_from_the_report(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "trimmed_spread"\nabout = "spread"\nfigure = "trim.spread_after_db"\n'
+                      'unit = "dB"\nmax = 0.5\n\n[[spec]]\nname = "far_end_reflection"\nabout = "echo"\n'
+                      'figure = "reflect.worst"\nmax = 0.06\n\n[[spec]]\nname = "untrimmed_spread"\nabout = "before"\n'
+                      'figure = "trim.spread_before_db"\nunit = "dB"\nstretch = true\n')
+    for corner in tables.CORNERS:
+        write(tmp_path / "spec" / "trim" / corner, "spread_after_db = 0.1\nspread_before_db = 0.9\n")
+        write(tmp_path / "spec" / "reflect" / corner, "worst = 0.07\n", "post.log")
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {"spec": {"items": [{"name": "trimmed_spread", "status": "pass"}, '
+                      '{"name": "far_end_reflection", "status": "fail", "pending": "three attempts"}]}}}')
+    lines = tables.results(config, tmp_path / "spec", report).splitlines()
+    assert lines[2] == "| spread (trimmed_spread) | ≤ 0.5 dB | 0.1 | 0.1 | 0.1 | met |"
+    assert lines[3].endswith("| 0.07 | 0.07 | 0.07 | **not met**, open |")
+    assert lines[4].endswith("| printed |")
+    report.write_text('{"checks": {"spec": {"items": [{"name": "trimmed_spread", "status": "pass"}]}}}')
+    with pytest.raises(tables.TableError):
+        tables.results(config, tmp_path / "spec", report)
