@@ -92,7 +92,9 @@ model-records:
 # schematic.
 DATASHEET_CONFIG := benches/datasheet.toml
 DATASHEET_BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model testmode
-DATASHEET_NOTE = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches model rtl || echo -modified)
+# The commit whose runs made the records; give RUN_COMMIT when the runs were made in another clone
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches model rtl || echo -modified)
+DATASHEET_NOTE = $(RUN_COMMIT)
 
 datasheet-runs:
 	signoff sim --schematic --out build/datasheet/schematic $(DATASHEET_CONFIG) $(DATASHEET_BENCHES)
@@ -101,4 +103,6 @@ datasheet-runs:
 datasheet:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py build/signoff/dtf5/spec --tail build/datasheet/tail/spec --note "records of commit $(DATASHEET_NOTE)"
-	$(PYTHON) doc/tables.py build/datasheet/schematic/spec build/signoff/dtf5/spec --note "Schematic: signoff sim --schematic of commit $(DATASHEET_NOTE). Extracted tap 1: signoff run signoff/dtf5.toml of the same commit. Model: the model bench of the extracted run."
+	$(PYTHON) doc/tables.py --note "Schematic: \`signoff sim --schematic\` of commit $(DATASHEET_NOTE). Extracted tap 1: \`signoff run signoff/dtf5.toml\` of the same commit. Model: the model bench of that run." \
+		datasheet build/datasheet/schematic/spec build/signoff/dtf5/spec
+	$(PYTHON) doc/tables.py --note "From \`signoff run signoff/dtf5.toml\` of commit $(DATASHEET_NOTE)." readme build/signoff/dtf5
