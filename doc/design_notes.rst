@@ -187,7 +187,9 @@ Headroom limits the trim range
    every trim is at the top of its range (1.0 V), and its least level in the pulse falls to
    0.64 V at fast_hot. The transconductor drain falls to 0.27 V. No vcas change recovers the
    ohmic drop of the line, so the budgets of 0.3 V and 0.8 V hold only up to a common trim
-   that the headroom bench prints, and the README states that range. At fast_hot with the
+   that the headroom bench prints with its sweep (a datasheet run, outside CI, because the
+   sweep took three quarters of the bench's 8 minutes), and the datasheet states that
+   range. At fast_hot with the
    supply at 1.14 V (the crossed corner ff_low_bcs) the settled trims already leave the line
    at 0.734 V, because fast devices and low resistors raise the master current. That case is
    the row headroom_line_low_supply, and the next note gives its fix.
@@ -207,6 +209,66 @@ Drain line under its budget at the low supply
 
 Model and testbenches
 ---------------------
+
+Noise spectra not found
+   wrdata does not take a plot-qualified name such as noise1.onoise_spectrum, and plot
+   numbers count every analysis of a deck, so after 18 operating points the first noise plot
+   is noise19. Each noise run is now followed by setplot previous and a plain wrdata of
+   onoise_spectrum.
+
+Model pulse low in the unit tests
+   The model's frequency grid holds nothing at DC, so a waveform sat 0.45 % low by the
+   pulse's area times the DC gain over the 20 ns period. In the filter this term is zero,
+   because the coupling capacitors block DC. The tests add it back.
+
+No mismatch draw for the model row
+   The sign-off header names the kit's mismatch libraries only for a row with samples, and
+   model_peak has none. The model instead steps every device that sets a tap's current by
+   one sigma of the kit's own coefficients and sums the steps. A 40-sample Monte Carlo of
+   two taps at tt, a scratch run, gave a tap-to-tap current spread of 6.8 % against the
+   model's 7.6 %.
+
+Tap blocks on one master copy
+   The first model ran both tap blocks on tap 1's master copy, so a slip in that copy would
+   have moved all five taps of the model. The drawn tap's block now runs on ibias1 and the
+   schematic tap's block on ibias2, and the planted fault on tap 1's copy moves tap 1 alone.
+
+The model bench shadowed the model package
+   The model bench was first called benches/model.py. The test-mode bench puts benches/ on
+   its path, so its import of the model package found the bench instead and every test-mode
+   run failed in CI. The bench is now benches/filter_model.py.
+
+Decoder
+-------
+
+Port pattern caught the outputs
+   The constraint pattern term* also matched the term_set outputs, and OpenSTA refused the
+   input delays on them (STA-0440). The constraints now take the data inputs from
+   all_inputs -no_clocks.
+
+Slow setup slack spent on a hold buffer
+   The flow repairs hold at the fast corner with a 0.1 ns margin, and for that it put a
+   delay cell on term[0] that costs 0.62 ns at the slow corner. That path sets the slow
+   corner's worst setup slack.
+
+The decoder did nothing in d_cosim
+   Without a timescale Icarus ran at a precision of 1 s, so d_cosim never advanced the
+   decoder and its outputs stayed low without a message. A missing compiled decoder gives
+   only warnings, and ngspice still exits 0. The wrapper sets 1 ps and the testmode bench
+   fails on those warnings. A 4-bit test deck showed that d_cosim puts the first node of
+   each list on the most significant bit, and the wrapper packs the ports in that order.
+
+DC reading low after a code step
+   A code step draws charge from the vcas reservoir, which recovers with a time constant of
+   about 50 ns, longer than the gate coupling's. The tap current reads up to 0.5 % low
+   meanwhile, and the drop adds up over successive steps, so a first run that read each tap
+   24 ns after its step drifted from 0.03 % (tap 1) to 0.44 % (tap 5). The testmode bench
+   reads each tap 100 ns after its step, and the datasheet asks you to wait 0.5 us.
+
+Test-mode run time
+   A 250 MHz clock with a 50 ps step limit and the input pulse on took 6.3 min for 190 ns
+   of the test sequence. A 100 MHz clock, a 1 ns step limit and a quiet input bring the
+   whole sequence to about 4 min per corner.
 
 Tap stand-ins drew DC in the line model
    The model first loaded the lines with each tap's 2 GHz admittance as a parallel R and C
