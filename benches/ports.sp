@@ -7,11 +7,13 @@ vsupply vdd 0 {vdd}
 .include pulse.sp
 rsource_p source_p in_p 50
 rsource_n source_n in_n 50
-itermtest 0 in_p dc 0
 
 * 50 ohm loads to vdd
 rload_p out_p vdd 50
 rload_n out_n vdd 50
+
+* tester current for the termination reading, drawn from out_p
+itermtest out_p 0 dc 0
 
 * port wire loads
 xport_in_p in_p 0 cparasitic c=30f

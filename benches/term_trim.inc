@@ -1,16 +1,18 @@
 * termination trim, control lines
 
-* Read the pin resistance at in_p with the source lifted, as the tester does. The target is
-* 52 ohm of termination, the loaded lines' Bloch impedance in mid-band at tt, plus the
-* series loss of the gate line's five inductors, 4.39 ohm from the two short port-end
-* sections, the two full ones and the end half-section.
-set term_target = 56.39
+* Read the pin resistance from out_p to vdd with the load lifted and every tap at code 0, as
+* the tester does. The gate termination returns through a series capacitor, so in_p has no
+* DC path to read. The target is 50.8 ohm of termination plus the drain line's five
+* inductors, 4.39 ohm from the two short port-end sections, the two full ones and the end
+* half-section. 50.8 ohm lies between the best codes of the cap_cmim corners, which the
+* reading cannot see, so that neither extreme corner is trimmed a whole code off.
+set term_target = 55.19
 set term_code = 0
 set term_miss = 1e9
 op
 let supply = v(vdd)
 set supply = $&supply
-alter rsource_p = 1e12
+alter rload_p = 1e12
 alter itermtest dc = 1m
 foreach code 0 1 2 3 4 5 6 7
   let level0 = ($code - 2*floor($code/2))*$supply
@@ -20,7 +22,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vterm1 dc = $&level1
   alter vterm2 dc = $&level2
   op
-  let reading = v(in_p)/1m
+  let reading = (v(vdd) - v(out_p))/1m
   let miss = abs(reading - $term_target)
   if miss < $term_miss
     set term_miss = $&miss
@@ -29,14 +31,14 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* Apply the nearest code and restore the source
+* Apply the nearest code and restore the load
 let level0 = ($term_code - 2*floor($term_code/2))*$supply
 let level1 = (floor($term_code/2) - 2*floor($term_code/4))*$supply
 let level2 = floor($term_code/4)*$supply
 alter vterm0 dc = $&level0
 alter vterm1 dc = $&level1
 alter vterm2 dc = $&level2
-alter rsource_p = 50
+alter rload_p = 50
 alter itermtest dc = 0
 echo "term_code = $term_code"
 echo "term_reading_ohm = $term_reading"
