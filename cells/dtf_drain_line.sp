@@ -48,8 +48,8 @@ XC1p d1p vss cap_cmim w=15.82u l=15.82u
 XC2p d2p vss cap_cmim w=16.01u l=16.01u
 * 478f - 81f tap output - 10f wire = 387f, 16.01u square
 XC3p d3p vss cap_cmim w=16.01u l=16.01u
-* 411f - 81f tap output - 10f wire = 320f, 14.55u square
-XC4p d4p vss cap_cmim w=14.55u l=14.55u
+* 402f - 81f tap output - 10f wire = 311f, 14.35u square
+XC4p d4p vss cap_cmim w=14.35u l=14.35u
 
 * add p half wiring
 * routing from node 0 to tap 1, estimated
@@ -90,8 +90,8 @@ XC1n d1n vss cap_cmim w=15.82u l=15.82u
 XC2n d2n vss cap_cmim w=16.01u l=16.01u
 * 478f - 81f tap output - 10f wire = 387f, 16.01u square
 XC3n d3n vss cap_cmim w=16.01u l=16.01u
-* 411f - 81f tap output - 10f wire = 320f, 14.55u square
-XC4n d4n vss cap_cmim w=14.55u l=14.55u
+* 402f - 81f tap output - 10f wire = 311f, 14.35u square
+XC4n d4n vss cap_cmim w=14.35u l=14.35u
 
 * add n half wiring
 * routing from node 0 to tap 1, estimated

@@ -19,9 +19,11 @@
 * The far end is a shunt-derived half-section (m about 0.8) ahead of the termination.
 * A bare resistor against the rising image impedance of a pi end sends back an echo that
 * reaches the output eight sections after the input for every tap, on top of tap 5 and
-* 50 ps after tap 4, and pulls both early. Node 4 (411f against 429f for an exact
+* 50 ps after tap 4, and pulls both early. Node 4 (402f against 429f for an exact
 * m-derived end) and the end inductor were set on the delay bench, with the
-* termination's own 19f on the far side of the inductor.
+* termination's own 19f on the far side of the inductor. Node 4 lost 9f when the gate
+* termination gained its series capacitor, whose low-frequency echo had pulled tap 5 late
+* at fast_hot.
 
 * Tap input capacitance per half, from the predict bench's tap deck at tt: 144f for the
 * extracted tap 1 at node 0 and 158f for the schematic dtf_tap at nodes 1 to 4, whose
@@ -48,8 +50,8 @@ XC1p g1p vss cap_cmim w=14.11u l=14.11u
 XC2p g2p vss cap_cmim w=14.32u l=14.32u
 * 478f - 158f tap input - 10f wire = 310f, 14.32u square
 XC3p g3p vss cap_cmim w=14.32u l=14.32u
-* 411f - 158f tap input - 10f wire = 243f, 12.67u square
-XC4p g4p vss cap_cmim w=12.67u l=12.67u
+* 402f - 158f tap input - 10f wire = 234f, 12.44u square
+XC4p g4p vss cap_cmim w=12.44u l=12.44u
 
 * add p half wiring
 * routing from node 0 to tap 1, estimated
@@ -90,8 +92,8 @@ XC1n g1n vss cap_cmim w=14.11u l=14.11u
 XC2n g2n vss cap_cmim w=14.32u l=14.32u
 * 478f - 158f tap input - 10f wire = 310f, 14.32u square
 XC3n g3n vss cap_cmim w=14.32u l=14.32u
-* 411f - 158f tap input - 10f wire = 243f, 12.67u square
-XC4n g4n vss cap_cmim w=12.67u l=12.67u
+* 402f - 158f tap input - 10f wire = 234f, 12.44u square
+XC4n g4n vss cap_cmim w=12.44u l=12.44u
 
 * add n half wiring
 * routing from node 0 to tap 1, estimated
