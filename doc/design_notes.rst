@@ -68,8 +68,8 @@ Line nodes retuned for the drawn tap
    commit 55f9272, extracted tap 1).
 
 Far-end reflection floor
-   The reflect row (\|gamma_g + gamma_d\| at most 0.06 from 1 to 4.4 GHz) is not met after
-   three attempts:
+   The reflect row (\|gamma_g + gamma_d\| at most 0.06 from 1 to 4.4 GHz) was missed by
+   three attempts and met by the fourth:
 
    1. 56 ohm at code 0 and 3 % steps: the best code sat at the end of the range at both
       extreme corners, and fast_hot reached 0.093 (development run with capacitors standing
@@ -78,24 +78,33 @@ Far-end reflection floor
       at 4.4 GHz, because the loaded lines' Bloch impedance rises from 50.4 to 53.2 ohm over
       the band (reflect bench).
    3. The same termination trimmed to 52 ohm (pin reading 56.02 ohm): 0.065 at tt, 0.098 at
-      slow_cold and 0.074 at fast_hot (reflect bench).
+      slow_cold and 0.074 at fast_hot (reflect bench). With the shunt-derived far-end
+      half-sections that came later, fast_hot met the row (0.055), tt read 0.064 where code
+      4 gave 0.058, and slow_cold 0.098 where code 7, at the end of the range, gave 0.062.
+   4. The gate termination returns to vss through a 30 pF cap_cmim, with a 10 kohm rppd
+      keeper on the switch sources, and the tester reads the drain termination instead.
 
-   At 1 GHz the inductor loss makes the Bloch impedance capacitive by about Z0/(2Q), so a
-   resistive far end reflects about j/(4Q). This sets the 0.065 at tt, where the trimmed
-   code is also the best one. It is not what holds the row open at the extreme corners. The
-   reflect bench, run at every code (commit 81b1c9b), shows that the DC pin reading picks
-   code 1 at fast_hot (0.074) where code 0 gives 0.059 and meets the row, and code 5 at
-   slow_cold (0.098) where the best code is 7, at the end of the range (0.072). The reading
-   cannot see the cap_cmim corner, which moves the line impedance by about 5 %. A series
-   cap_cmim of about 24 pF in the gate termination removes most of the loss term, but it
-   also removes the DC path that the reading uses. The row stays open (see the design
-   review, case 10).
+   The worst point always fell at 1 GHz, in the imaginary part. The inductors' loss makes
+   the loaded lines' Bloch impedance capacitive there (50.4 - j2.6 ohm on the gate line and
+   50.7 - j3.4 ohm on the drain line at tt), by a reactance that falls as 1/f like a series
+   capacitor's. The 30 pF in series with the gate end gives the sum of both lines' reactance
+   where no DC flows, so the imaginary part of gamma_g + gamma_d cancels over the band. The
+   gate end then has no DC path, so the termination code is read from out_p to vdd with
+   the load lifted and every tap at code 0, against 55.19 ohm (50.8 ohm plus the drain
+   line's 4.39 ohm of inductor loss). That target lies between the best codes of the two
+   cap_cmim corners, which a DC reading cannot see. The reflect bench gives 0.014 at tt
+   (code 4), 0.045 at slow_cold (code 6, where code 7 would give 0.018) and 0.026 at
+   fast_hot (code 1).
 
-   Since the far ends became shunt-derived half-sections (see uneven tap spacing), the
-   reflection at 4.4 GHz is lower and fast_hot meets the row (0.055 at code 1). At tt the
-   reading picks code 3 (0.064) where code 4 gives 0.058, and at slow_cold code 5 (0.098)
-   where the best, code 7 at the end of the range, gives 0.062 (reflect bench, signoff run
-   of commit 55f9272).
+   The fix costs margin elsewhere. With matched ends the line-loss tilt is no longer partly
+   offset, so fir_null falls to about 23 dB at fast_hot, S11 to about -20 dB (worst at
+   0.5 GHz, where the capacitor overshoots) and the trimmed spread rises. The target window
+   is only 0.39 ohm wide, and one fast_hot mismatch sample reads code 2, which gives about
+   0.062 and a trimmed spread of 0.33 dB. The gate end's low-frequency echo also pulled tap 5
+   late at fast_hot (spacing spread 1.47 ps), which 9 fF less at node 4 of both lines gave
+   back (0.54 ps, with 1.12 ps at slow_cold the worst). A capacitance reading at in_p would
+   see the capacitor corner, but the model's tap stand-ins hold only near 2 GHz, so it was
+   not taken.
 
 Whole-line image impedance was not usable
    sqrt(Zopen Zshort) of the whole four-section line jumps near 2.7 GHz, because the end

@@ -33,7 +33,7 @@ the README.
      - dtf_term with three binary legs, about 4 % per step, one code for all four far ends,
        set from the DC pin reading.
      - fir bench (null depth), reflect bench (\|gamma_g + gamma_d\| against the loaded lines'
-       Bloch impedance). The reflect row is not met yet, see case 10.
+       Bloch impedance). The reflect row is met since the fix of case 10.
    * - 3
      - Position-dependent gain from the same echoes uses up the tap trim before mismatch, and
        a line loss taken from the inductor Q alone mispredicts it by about 1 dB.
@@ -104,12 +104,12 @@ the README.
        by about 5 %. With half-section far ends fast_hot meets the row (0.055), tt reads
        0.064 where code 4 gives 0.058, and slow_cold 0.098 where code 7 gives 0.062.
      - medium
-     - not fixed. The row stays pending with its three attempts (design notes) until the
-       whole specification is built. A series capacitor in the gate termination removes the
-       DC path of the pin reading, so the reading would have to move to the drain line.
-     - reflect bench, which prints the worst over the band at every termination code beside
-       the trimmed one (best_code_worst), runs of commits 81b1c9b and 55f9272 at
-       tt, slow_cold and fast_hot.
+     - Fixed by a fourth attempt. The gate termination returns through a 30 pF cap_cmim,
+       which cancels the capacitive Bloch impedance that the inductor loss gives at 1 GHz,
+       and the tester reads the drain termination from out_p to vdd against 55.19 ohm. The
+       target window is narrow (0.39 ohm), so one fast_hot mismatch sample picks a code one
+       step off (about 0.062), which the design notes record.
+     - reflect bench and the row far_end_reflection at every corner.
    * - 11
      - Nothing checked that the code sets the tap weight. With b0 and b2 swapped on the unit
        row, corr still read 0.99999, because correlation after normalisation cannot see
