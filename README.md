@@ -156,7 +156,25 @@ extracted tap 1, so it needs the layout.
 
 ## Trimming
 
-<!-- trimming -->
+You set the termination code first. With every tap at code 0 and the 50 Ω load lifted from
+out_p, read the DC resistance from out_p to vdd and choose the term code whose reading is
+nearest **55.19 Ω**. That is 50.8 Ω of termination plus the series loss of the drain line's
+five inductors (4.39 Ω). The gate termination returns to vss through a 30 pF capacitor, which
+cancels the capacitive Bloch impedance that the inductors' loss gives the lines at 1 GHz, so
+in_p has no DC path to read. Every testbench trims the termination this way before it
+measures.
+
+You then trim each tap in test mode. The DC reading D_k of tap k is the drop of the output
+pins, averaged over both halves, from code 0 to code 4 with only that tap enabled (test_en
+high, test_sel k). The model gives each position's DC transresistance R_k and 2 GHz transfer
+T_k, and the tap exponent n, at the same corner, and `doc/datasheet.md` tables them. You set
+trim_k so that D_k = R_k · min(Ī, 1.0 mA) · (T̄ / T_k)^(1/n), where Ī is the mean of D_k / R_k
+over the five taps before trim and T̄ the mean of T_k. The cap of 1.0 mA, the
+specification's 0.25 mA per unit half at code 4, keeps the drain line's headroom with fast
+devices at the low supply, and costs about 1.4 dB of trimmed gain at fast_hot against tt. The
+trim bench does this by bisection, ten steps per tap.
+
+<!-- trim range -->
 
 ## Repository
 

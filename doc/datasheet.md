@@ -66,15 +66,18 @@ lose a little more in the lines, which the trim below corrects.
 Trim the termination first, then each tap, at the supply and temperature of use.
 
 1. Hold rst_n low, then release it. Every tap is muted.
-2. Lift the input source from in_p and read the DC resistance from in_p to vss at each
-   termination code (load it on the term pins and give a clk edge). Keep the code whose
-   reading is nearest 56.39 Ω. That is 52 Ω of termination, the Bloch impedance of the
-   loaded lines in mid-band at tt, plus the 4.39 Ω series loss of the gate line's five
-   inductors.
+2. Lift the 50 Ω load from out_p and read the DC resistance from out_p to vdd at each
+   termination code, with every tap at code 0 (load the code on term0 … term2 and give a clk
+   edge). Keep the code whose reading is nearest 55.19 Ω. That is 50.8 Ω of termination plus
+   the 4.39 Ω series loss of the drain line's five inductors. Restore the load. The gate
+   termination returns to vss through a series capacitor, so in_p has no DC path to read.
 3. Set test_en high and test_sel to 0, and give a clk edge. Every tap is muted. Read the
    output common mode, the mean of out_p and out_n. This is your baseline.
 4. For each tap k, load code 4 on that tap, set test_sel to k and give a clk edge. The drop of
-   the output common mode from the baseline is the DC reading D_k.
+   the output common mode from the baseline is the DC reading D_k. Wait at least 0.5 µs after
+   each clock edge before you read, because a code step draws charge from the vcas
+   reservoir, which recovers with a time constant of about 50 ns, and the tap current reads
+   up to 0.5 % low meanwhile.
 5. Compute each tap's target D_k* = R_k · min(Ī, 1.0 mA) · (T̄ / T_k)^(1/n). Ī is the mean of
    D_k / R_k over the five taps, T̄ the mean of T_k, and R_k, T_k and n are the model's
    figures for the corner nearest your conditions (table below). The cap of 1.0 mA is the
