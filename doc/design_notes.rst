@@ -212,9 +212,10 @@ Drain line under its budget at the low supply
    (1.0 mA at code 4), so at fast corners the trim search brings the currents down to
    that level, and elsewhere it still keeps the corner's own mean. The line then reads
    0.829 V and the CS drain 0.347 V at fast_hot with 1.14 V, and 0.948 V and 0.391 V at
-   fast_hot (headroom bench). The taps keep their ratios, so no row moves the wrong way,
-   but a trimmed tap at the fast corners has about 1.4 dB less gain than at tt, which the
-   datasheet states. This was the first attempt on the row, and it met it.
+   fast_hot (headroom bench). The taps keep their ratios, so no row moves the wrong way.
+   At fast_hot the cap takes about 1.4 dB off the gain that the trim would otherwise keep,
+   and the untrimmed gain there is about 1.1 dB above tt (fir bench), so a trimmed tap ends
+   close to its gain at tt. This was the first attempt on the row, and it met it.
 
 Model and testbenches
 ---------------------

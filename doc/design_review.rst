@@ -163,7 +163,7 @@ the README.
        the constant-gm master draws about 35 % more there.
      - medium
      - The trim target caps the mean tap current at the specification's 0.25 mA per unit
-       half. At fast corners the trimmed gain is then about 1.4 dB below tt.
+       half. At fast corners the trimmed gain then ends close to that at tt.
      - headroom bench, rows headroom_line_low_supply and headroom_cs_low_supply at fast_hot
        with the supply at 1.14 V, and tests/test_equations.py, which checks that the cap
        scales the targets only where it binds.

@@ -171,7 +171,8 @@ T_k, and the tap exponent n, at the same corner, and `doc/datasheet.md` tables t
 trim_k so that D_k = R_k · min(Ī, 1.0 mA) · (T̄ / T_k)^(1/n), where Ī is the mean of D_k / R_k
 over the five taps before trim and T̄ the mean of T_k. The cap of 1.0 mA, the
 specification's 0.25 mA per unit half at code 4, keeps the drain line's headroom with fast
-devices at the low supply, and costs about 1.4 dB of trimmed gain at fast_hot against tt. The
+devices at the low supply. At fast_hot it takes about 1.4 dB off the gain that the trim
+would otherwise keep, which leaves the trimmed gain there close to that at tt. The
 trim bench does this by bisection, ten steps per tap.
 
 <!-- trim range -->
