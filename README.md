@@ -121,7 +121,9 @@ On a fresh machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with it
 models, Icarus Verilog 12 or later, the stock OpenROAD flow under `$FLOW_HOME`, Yosys,
 KLayout, Magic, netgen and the sign-off command `signoff` on the path, these commands do
 everything. Each installs the Python packages it needs (numpy, pytest, klayout and, for the
-datasheet, matplotlib) and `patch`. `.ci/run` also installs Icarus Verilog where it is missing.
+datasheet, matplotlib) and `patch`. `.ci/run` also installs Icarus Verilog from the
+distribution where it is missing. The testbenches have run on Icarus 13.0 only, and Debian's
+package (version 11) has not been tried with them.
 
 | Command | What it does |
 |---|---|

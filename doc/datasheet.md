@@ -140,7 +140,25 @@ of 15 at 2 GHz and lie outside the drawn core.
 
 ## Curves
 
-<!-- curves: filled from doc/plots.py -->
+The curves are drawn by `doc/plots.py` from the records of the extracted run named under
+Performance. Each names its run in its lower right corner.
+
+![Tap 1 alone over codes 1 to 7](plots/pulse_codes.png)
+
+The tap-1 pulse keeps its shape over the 8:1 range of the code, because a code change only
+steers unit currents between the drain line and the dummy node.
+
+![S21 of each tap and of all five](plots/s21_taps.png)
+
+![Five-tap response over the corners](plots/s21_five_taps.png)
+
+![Input match](plots/s11.png)
+
+![Group delay over code](plots/group_delay.png)
+
+![Gain spread before and after trim](plots/trim_spread.png)
+
+![After the pulse](plots/tail.png)
 
 ## Drawn tap core
 
