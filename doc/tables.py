@@ -67,13 +67,21 @@ def value(folder, key):
     raise TableError(f"{folder}: no figure {key}")
 
 
-def figure(run, spec, corner, key=None):
-    """The row's figure at a corner as text, a range over mismatch samples, or '' where it was not run."""
+def figure(run, spec, corner, key=None, missing=None):
+    """The row's figure at a corner as text, a range over mismatch samples, or '' where it was not run.
+
+    A run that printed no figure raises, or gives the text of missing where one is given.
+    """
     bench, name = (key or spec["figure"]).split(".")
     places = folders(run, bench, corner, spec.get("at"))
     if not places:
         return ""
-    numbers = [value(place, name) for place in places]
+    try:
+        numbers = [value(place, name) for place in places]
+    except TableError:
+        if missing is None:
+            raise
+        return missing
     if not all(math.isfinite(number) for number in numbers):
         raise TableError(f"{bench}.{name} at {corner}: a value that is not finite")
     low, high = min(numbers), max(numbers)
@@ -97,7 +105,7 @@ def table(config, schematic, extracted):
         corners = [corner for corner in CORNERS if corner in spec.get("corners", CORNERS)]
         for corner in corners:
             model = figure(extracted, spec, corner, MODEL_FIGURES[spec["name"]]) if spec["name"] in MODEL_FIGURES else ""
-            cells = [figure(schematic, spec, corner), figure(extracted, spec, corner)]
+            cells = [figure(schematic, spec, corner, missing="no figure"), figure(extracted, spec, corner)]
             if not any(cells):
                 continue
             title = f"{spec['about']} ({spec['name']})" if corner == corners[0] else ""

@@ -37,6 +37,11 @@ def test_missing_or_garbled_figure_fails(tmp_path, text):
         tables.figure(tmp_path, SPEC, "tt")
 
 
+def test_missing_figure_can_be_shown(tmp_path):
+    write(tmp_path / "trim" / "tt", "error: no such vector\n")
+    assert tables.figure(tmp_path, SPEC, "tt", missing="no figure") == "no figure"
+
+
 def test_limits_read_as_bounds():
     assert tables.limit({"max": 0.5, "unit": "dB"}) == "≤ 0.5 dB"
     assert tables.limit({"min": -12, "unit": "dB"}) == "≥ -12 dB"
