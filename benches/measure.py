@@ -268,21 +268,6 @@ def echo(t, y, after, window):
     return float(t[shown][index] - when), float(relative[index])
 
 
-def decay_time(t, y, start, end):
-    """Time constant of an exponential decay, from a straight-line fit to ln|y| between start and end."""
-    t, y = _checked(t, y)
-    shown = (t >= start) & (t <= end)
-    if shown.sum() < 3:
-        raise MeasureError("fewer than three points in the decay window")
-    magnitude = np.abs(y[shown])
-    if np.any(magnitude == 0) or len(set(np.sign(y[shown]))) != 1:
-        raise MeasureError("the decay crosses zero, so it is no single exponential")
-    slope = np.polyfit(t[shown], np.log(magnitude), 1)[0]
-    if slope >= 0:
-        raise MeasureError("the record grows over the decay window")
-    return float(-1 / slope)
-
-
 # Levels
 
 def window_mean(t, y, start, end):

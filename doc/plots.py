@@ -182,13 +182,16 @@ def aftermath(run, corner):
     pulse_span = time < when + 300 * PS
     kick = np.max(np.abs(common[pulse_span])) / abs(height)
     delay, size = measure.echo(time, differential, 150 * PS, 600 * PS)
-    ringing = (time >= when + 350 * PS) & (time <= when + 1.3e-9)
-    tail_level = float(np.interp(2e-9, time, differential)) / height
-    decay = measure.decay_time(time, differential, 4e-9, 25e-9)
+    after = (time >= when + 350 * PS) & (time <= when + 1.3e-9)
+    late = time >= 2e-9
+    relative = differential[late] / height
+    extreme = int(np.argmin(relative))
     print(f"plots: {corner}: tap 1 at code 7 peaks at {height / MV:.2f} mV, common-mode kick {100 * kick:.1f} %, "
           f"echo {100 * size:.1f} % at {delay / PS:.0f} ps after the peak, "
-          f"{100 * np.min(differential[ringing] / height):.2f} to {100 * np.max(differential[ringing] / height):.2f} % "
-          f"from 0.35 to 1.3 ns after it, tail {100 * tail_level:.2f} % at 2 ns decaying with {decay / 1e-9:.1f} ns")
+          f"{100 * np.min(differential[after] / height):.2f} to {100 * np.max(differential[after] / height):.2f} % "
+          f"from 0.35 to 1.3 ns after it, after 2 ns {100 * relative[extreme]:.2f} % at most against the peak's sign "
+          f"at {time[late][extreme] / 1e-9:.1f} ns and {100 * relative[-1]:.2f} % at {time[-1] / 1e-9:.0f} ns "
+          "(percent of the peak, positive with the peak's sign)")
     log = (folder / "run.log").read_text()
     found = dict(re.findall(r"(?m)^common_code(\d) = (\S+)$", log))
     if sorted(found) != [str(code) for code in range(8)]:

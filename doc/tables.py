@@ -85,7 +85,13 @@ def figure(run, spec, corner, key=None, missing=None):
     if not all(math.isfinite(number) for number in numbers):
         raise TableError(f"{bench}.{name} at {corner}: a value that is not finite")
     low, high = min(numbers), max(numbers)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def number(value):
+    """Five significant digits, or six where five would round a value to a whole 1."""
+    text = f"{value:.5g}"
+    return f"{value:.6g}" if text == "1" and value != 1 else text
 
 
 def limit(spec):
@@ -95,8 +101,13 @@ def limit(spec):
     elif "max" in spec:
         text = f"≤ {spec['max']:g}{unit}"
     else:
-        text = f"printed{unit}"
+        text = "printed"
     return text + (", stretch" if spec.get("stretch") and ("min" in spec or "max" in spec) else "")
+
+
+def title(spec):
+    """The row's description and name, with table pipes escaped."""
+    return f"{spec['about']} ({spec['name']})".replace("|", "\\|")
 
 
 def table(config, schematic, extracted):
@@ -108,8 +119,8 @@ def table(config, schematic, extracted):
             cells = [figure(schematic, spec, corner, missing="no figure"), figure(extracted, spec, corner)]
             if not any(cells):
                 continue
-            title = f"{spec['about']} ({spec['name']})" if corner == corners[0] else ""
-            lines.append(f"| {title} | {limit(spec) if title else ''} | {corner} | {model or 'not modelled'} | "
+            name = title(spec) if corner == corners[0] else ""
+            lines.append(f"| {name} | {limit(spec) if name else ''} | {corner} | {model or 'not modelled'} | "
                          f"{cells[0] or 'not run'} | {cells[1] or 'not run'} |")
     return "\n".join(lines)
 
@@ -157,7 +168,7 @@ def results(config, run, report):
         else:
             item = found[spec["name"]]
             status = STATUS[item["status"]] + (", open" if item.get("pending") else "")
-        lines.append(f"| {spec['about']} ({spec['name']}) | {limit(spec)} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {title(spec)} | {limit(spec)} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 
 

@@ -336,16 +336,3 @@ def test_echo_needs_a_window():
     y = np.exp(-0.5 * ((t - 200e-12) / 34e-12) ** 2)
     with pytest.raises(MeasureError):
         measure.echo(t, y, 300e-12, 700e-12)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_decay_time_known_answer(sign):
-    t = np.linspace(0, 30e-9, 301)
-    assert measure.decay_time(t, sign * 0.007 * np.exp(-t / 12e-9), 4e-9, 25e-9) == pytest.approx(12e-9, rel=1e-6)
-
-
-@pytest.mark.parametrize("y", [lambda t: np.exp(t / 12e-9), lambda t: np.cos(t / 3e-9)])
-def test_decay_time_refuses_growth_or_zero_crossing(y):
-    t = np.linspace(0, 30e-9, 301)
-    with pytest.raises(MeasureError):
-        measure.decay_time(t, y(t), 4e-9, 25e-9)

@@ -42,10 +42,17 @@ def test_missing_figure_can_be_shown(tmp_path):
     assert tables.figure(tmp_path, SPEC, "tt", missing="no figure") == "no figure"
 
 
+def test_numbers_near_one_keep_their_digits():
+    assert tables.number(0.999996) == "0.999996"
+    assert tables.number(49.37921) == "49.379"
+    assert tables.number(1.0) == "1"
+
+
 def test_limits_read_as_bounds():
     assert tables.limit({"max": 0.5, "unit": "dB"}) == "≤ 0.5 dB"
     assert tables.limit({"min": -12, "unit": "dB"}) == "≥ -12 dB"
-    assert tables.limit({"stretch": True}) == "printed"
+    assert tables.limit({"stretch": True, "unit": "dB"}) == "printed"
+    assert tables.title({"about": "|gamma| worst", "name": "echo"}) == "\\|gamma\\| worst (echo)"
 
 
 def test_factors_table_reads_every_corner(tmp_path):
