@@ -40,7 +40,7 @@ signoff:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "  none"
 
 # Crossed corners, outside CI
 CROSSED_CONFIG := benches/crossed.toml

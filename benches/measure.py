@@ -1,9 +1,13 @@
 """Waveform and spectrum arithmetic for the dtf5 testbenches."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -17,25 +21,12 @@ def read_wrdata(path, columns):
 
     wrdata writes an x, y pair per vector, so a file of N vectors has 2N columns.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: {len(rows)} rows, too few for a waveform")
-    widths = {len(row) for row in rows}
-    if widths != {2 * columns}:
-        raise MeasureError(f"{path}: rows of {sorted(widths)} numbers, expected {2 * columns}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+    try:
+        data = spice.wrdata_rows(path, columns)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
+    if len(data) < 3:
+        raise MeasureError(f"{path}: {len(data)} rows, too few for a waveform")
     x = data[:, 0]
     if np.any(np.diff(x) <= 0):
         raise MeasureError(f"{path}: x does not rise monotonically")

@@ -88,11 +88,11 @@ def matching(text, pattern):
     return found
 
 
-def record(name, columns, frequencies):
-    """The y columns of a wrdata file in the run folder, checked against the expected x grid."""
-    path = folder() / name
+def wrdata_rows(path, columns):
+    """The rows of an ngspice wrdata file of the given vector count, as an array; a bad file raises."""
+    path = Path(path)
     if not path.is_file():
-        raise SpiceError(f"{name}: the run wrote no such record")
+        raise SpiceError(f"{path}: no such record")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -100,13 +100,20 @@ def record(name, columns, frequencies):
         try:
             rows.append([float(word) for word in line.split()])
         except ValueError:
-            raise SpiceError(f"{name}:{number}: not a row of numbers") from None
-    if not rows or any(len(row) != 2 * columns for row in rows):
-        raise SpiceError(f"{name}: expected rows of {2 * columns} numbers")
-    data = np.array(rows)
-    expected = np.asarray(frequencies, float)
+            raise SpiceError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    widths = {len(row) for row in rows}
+    if rows and widths != {2 * columns}:
+        raise SpiceError(f"{path}: rows of {sorted(widths)} numbers, expected {2 * columns}")
+    data = np.array(rows, float).reshape(-1, 2 * columns)
     if not np.all(np.isfinite(data)):
-        raise SpiceError(f"{name}: holds a value that is not finite")
+        raise SpiceError(f"{path}: holds a value that is not finite")
+    return data
+
+
+def record(name, columns, frequencies):
+    """The y columns of a wrdata file in the run folder, checked against the expected x grid."""
+    data = wrdata_rows(folder() / name, columns)
+    expected = np.asarray(frequencies, float)
     if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=1e-6):
         raise SpiceError(f"{name}: its frequencies are not the model's grid")
     return [data[:, 2 * index + 1] for index in range(columns)]
