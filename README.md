@@ -26,7 +26,7 @@ core) against 0.478 pF of node capacitance, taps included. This is 0.96 of the s
 and the pulse peak would otherwise arrive about 8 % late per section. The first two sections
 are about 1.5 % shorter, because a fresh pulse's peak moves by more than the low-frequency
 delay over the first sections, and each far end is a shunt-derived half-section (m about
-0.8) ahead of its termination, so the four adjacent spacings stay within 1 ps of each other.
+0.8) ahead of its termination, so the four adjacent spacings stay within 1.2 ps of each other.
 
 The top cell dtf5 holds the analog filter (`dtf_filter`) and the code decoder
 (`rtl/dtf_decoder.sv`), which registers the tap codes and the termination code on clk and

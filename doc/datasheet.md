@@ -88,8 +88,11 @@ Trim the termination first, then each tap, at the supply and temperature of use.
 7. Set test_en low and load the codes of use.
 
 A lossier position draws more current, so after trim the five taps have the same gain at
-2 GHz within the trimmed spread below. Keep every trim at or below the highest common trim
-that the headroom bench prints (0.68 V at fast_hot) if all taps may run at code 7.
+2 GHz within the trimmed spread below. If all taps may run at code 7, keep every trim at or
+below the highest common trim at which the drain line stays above 0.8 V in the pulse and the
+transconductor drains above 0.3 V: 0.73 V at tt and slow_cold and 0.68 V at fast_hot
+(headroom_sweep bench, `signoff sim benches/datasheet.toml` of commit 65b4ea4). The trim
+search settles on 0.40 to 0.69 V over the corners and mismatch samples.
 
 The model bench prints these factors at each corner. R_k is the DC transresistance from
 drain node k−1 to the output pins and T_k the 2 GHz transfer from the input to tap k and on to
