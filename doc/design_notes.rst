@@ -310,6 +310,10 @@ pending. A first round on the design before these repairs (commit fb05f97) also 
 code step at ff_low_bcs taking 1.9 ns against its 2 ns row, which led to the larger vcas
 reservoir.
 
+The table predates the capped trim target, the series-capacitor gate termination and the
+lighter far-end nodes. The crossed corners have not been run again since, so it does not show
+the current design.
+
 .. list-table::
    :header-rows: 1
 
