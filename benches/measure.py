@@ -155,6 +155,16 @@ def worst_shift(first, second):
     return float(np.max(np.abs(first - second)))
 
 
+def input_reflection(real_p, imaginary_p, real_n, imaginary_n):
+    """|S11| at each point, the worse of the two input halves, from their node voltages.
+
+    Each half is driven with 1 V open circuit through 50 ohm, in_n in opposite phase.
+    """
+    reflection_p = np.abs(2 * (np.asarray(real_p) + 1j * np.asarray(imaginary_p)) - 1)
+    reflection_n = np.abs(-2 * (np.asarray(real_n) + 1j * np.asarray(imaginary_n)) - 1)
+    return np.maximum(reflection_p, reflection_n)
+
+
 def level_db(frequency, magnitude, at):
     """Magnitude in dB at one frequency, interpolated linearly in dB."""
     frequency, magnitude = _checked(frequency, magnitude)

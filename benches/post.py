@@ -105,10 +105,7 @@ def s11():
     worst = -math.inf
     for code in range(8):
         frequency, (real_p, imaginary_p, real_n, imaginary_n) = spectrum(f"s11_code{code}.txt", 4)
-        # each half is driven with 1 V open circuit, in_n in opposite phase
-        reflection_p = np.abs(2 * (real_p + 1j * imaginary_p) - 1)
-        reflection_n = np.abs(-2 * (real_n + 1j * imaginary_n) - 1)
-        level = 20 * np.log10(max(reflection_p.max(), reflection_n.max()))
+        level = 20 * np.log10(measure.input_reflection(real_p, imaginary_p, real_n, imaginary_n).max())
         print(f"s11: code {code} worst {level:.2f} dB")
         worst = max(worst, level)
     report("worst_db", worst)

@@ -87,8 +87,7 @@ def input_match(run, folder, note):
         for code in range(8):
             frequency, (real_p, imaginary_p, real_n, imaginary_n) = measure.read_wrdata(
                 record(run, "s11", corner, f"s11_code{code}.txt"), 4)
-            # each half is driven with 1 V open circuit, in_n in opposite phase
-            level = np.maximum(np.abs(2 * (real_p + 1j * imaginary_p) - 1), np.abs(-2 * (real_n + 1j * imaginary_n) - 1))
+            level = measure.input_reflection(real_p, imaginary_p, real_n, imaginary_n)
             worst = level if worst is None else np.maximum(worst, level)
         axes.plot(frequency / GHZ, 20 * np.log10(worst), label=corner)
     axes.axhline(-10, color="r", linewidth=0.8, label="limit")

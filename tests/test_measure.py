@@ -336,3 +336,10 @@ def test_echo_needs_a_window():
     y = np.exp(-0.5 * ((t - 200e-12) / 34e-12) ** 2)
     with pytest.raises(MeasureError):
         measure.echo(t, y, 300e-12, 700e-12)
+
+
+@pytest.mark.parametrize("positive, negative", [([0.55, 0.5], [-0.5, -0.6]), ([0.5, 0.6], [-0.55, -0.5])])
+def test_input_reflection_known_answer_takes_worse_half(positive, negative):
+    # a matched half sits at half the open-circuit drive, +0.5 V on in_p and -0.5 V on in_n
+    reflection = measure.input_reflection(np.array(positive), np.zeros(2), np.array(negative), np.zeros(2))
+    assert reflection == pytest.approx([0.1, 0.2])
