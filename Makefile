@@ -4,10 +4,17 @@ CONFIG := signoff/dtf5.toml
 BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim predict headroom model testmode
 DECODER_BENCHES := logic flow
 PYTHON := python3
+JOBS ?= $(shell nproc)
 
 .PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs model-records datasheet datasheet-runs $(BENCHES) $(DECODER_BENCHES)
 
-all: deps layout $(BENCHES) $(DECODER_BENCHES)
+# Run every testbench at tt in one sign-off session, which spreads the runs over the cores,
+# then the decoder's benches, which take no corner
+all: deps layout
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim/tt && \
+	signoff sim $(CONFIG) $(DECODER_BENCHES) -j $(JOBS) --out build/sim/decoder; \
+	status=$$?; echo "make: every testbench ran in $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
 deps:
 	@command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
