@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """dtf_tapcore layout"""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUTPUT = Path("build/gds/dtf_tapcore.gds")
+PATHS_OUTPUT = Path("build/gds/dtf_tapcore_paths.json")
 LIBRARY = "SG13_dev"
 
 DRAWING = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -23,6 +25,8 @@ PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
         "TopMetal1": (126, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -91,6 +95,60 @@ def label(cell, name, text, x, y, width=0.2):
     cell.shapes(layer(name, TEXT)).insert(db.DText(text, db.DTrans(x, y)))
 
 
+def cut_levels(bottom, top):
+    """The via layers between two metals."""
+    metals = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    return [CUTS[pair] for pair in zip(metals, metals[1:])]
+
+
+def column(cell, x, y_first, count, bottom, top, width=0.26):
+    """A column of count cuts on every via level from bottom to top metal, 0.41 um pitch.
+
+    Returns the pads' y extent; the caller records the cut count.
+    """
+    y_last = y_first + 0.41 * (count - 1)
+    low, high = y_first - 0.145, y_last + 0.145
+    for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        box(cell, metal, x - width / 2, low, x + width / 2, high)
+    for name in cut_levels(bottom, top):
+        for index in range(count):
+            y = y_first + 0.41 * index
+            box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return low, high
+
+
+def cut_array(cell, x1, y1, x2, y2, levels, pitch=0.5):
+    """Fill a rectangle, inset by 0.1 um, with cuts at pitch on each level; returns the count per level."""
+    columns = int((x2 - x1 - 0.2 - 0.19) / pitch) + 1
+    rows = int((y2 - y1 - 0.2 - 0.19) / pitch) + 1
+    left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for name in levels:
+        for column_index in range(columns):
+            for row in range(rows):
+                x, y = left + column_index * pitch, bottom + row * pitch
+                box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return columns * rows
+
+
+# DC paths, kept for the drop table while they are drawn
+
+paths = {"taps": {}, "buses": {}, "tap_elements": {}}
+
+
+def wire_record(name, halves, *wires, current=None):
+    """A wire element; wires are (metal, width, length) in parallel."""
+    element = {"name": name, "wires": [list(wire) for wire in wires]}
+    element.update({"current_mA": current} if current is not None else {"halves": halves})
+    return element
+
+
+def cut_record(name, halves, layer, count, current=None):
+    element = {"name": name, "cuts": [layer, count]}
+    element.update({"current_mA": current} if current is not None else {"halves": halves})
+    return element
+
+
 # Transistors
 
 class Mos:
@@ -114,6 +172,8 @@ class Mos:
         self.right, self.top = x + width, y + active.height()
         strips = {(b.left + b.right) / 2 for b in shapes_of(self.child, "Metal1") if b.height() >= active.height() - 1e-6}
         self.strips = [across(a) for a in sorted(strips, reverse=flip)]
+        contacts = [(b.left + b.right) / 2 for b in shapes_of(self.child, "Cont")]
+        self.contacts = [sum(abs(c - a) < 0.1 for c in contacts) for a in sorted(strips, reverse=flip)]
         fingers = {(b.left, b.right) for b in shapes_of(self.child, "GatPoly")}
         self.fingers = sorted(tuple(sorted((across(a), across(b)))) for a, b in fingers)
         self.centre = (self.left + self.right) / 2
@@ -195,6 +255,9 @@ def unit_cell():
         for strip in (0, 2):
             gm.extend(strip, 0.6)
         pins[f"gate_{half}"] = gm.centre
+        pins[f"cs_drain_{half}"] = gm.strips[1]
+        pins["cs_contacts"] = gm.contacts[0] + gm.contacts[2]
+        pins["cs_stub"] = Y_CS - 0.6
 
         # cascode node up to the stacks' sources
         via(cell, gm.strips[1], Y_CS + 4.7, "Metal1", "Metal2", vertical=True)
@@ -210,6 +273,7 @@ def unit_cell():
             for strip in (0, 2):
                 via(cell, device.strips[strip], Y_SOURCE, "Metal1", "Metal2", vertical=True)
             stacks[name] = device.centre
+            pins["cascode_contacts"] = device.contacts[1]
         hwire(cell, "Metal2", at(0.3, 5.16), at(0.3, 5.16) + 5.16, Y_SOURCE, 0.4)
         pins[f"drain_{half}"] = stacks
 
@@ -264,9 +328,21 @@ ROW = ["end", "b2", "b1", "b2", "b0", "b2", "b1", "b2", "end"]
 # same neighbours and little of the other.
 RAILS = {"gp": ("Metal2", Y_GP, 0.3, "inner"), "gn": ("Metal2", Y_GN, 0.3, "inner"),
          "dp": ("Metal5", Y_DP, 0.3, "right"), "dn": ("Metal5", Y_DN, 0.3, "right"),
-         "dum": ("Metal3", Y_DUM, 0.4, "all"),
+         "dum": ("Metal3", Y_DUM, 0.3, "all"),
          "b0": ("Metal2", Y_B["b0"], 0.4, "all"), "b1": ("Metal2", Y_B["b1"], 0.4, "all"),
          "b2": ("Metal2", Y_B["b2"], 0.4, "all"), "bvss": ("Metal2", Y_B["vss"], 0.4, "all")}
+
+
+# The drain rails keep their inner edges and widen away from each other, 0.3 um for each
+# line cascode's 0.6 mA at the most (Metal5 at 2 mA/um).
+LINE_EDGE = {"dp": (Y_DP + 0.15, -1), "dn": (Y_DN - 0.15, 1)}
+LINE_WIDTH_PER_HALF = 0.3
+
+# Drain columns: the dp and dn columns' first cuts, and the dummy column's, which must
+# clear the cascodes' Metal2 source rail below and the gate bars above.
+DRAIN_COLUMN = {"dp": 9.895, "dn": 11.445}
+DUMMY_COLUMN, DUMMY_CUTS, DUMMY_STRAP = 9.995, 5, 0.6
+VDD_RAIL = (15.6, 22.0)
 
 
 def unit_row(top, x0, y0):
@@ -287,21 +363,49 @@ def unit_row(top, x0, y0):
         via(top, x + pins["gate_p"], y0 + Y_GP, "Metal1", "Metal2")
         via(top, x + pins["gate_n"], y0 + Y_GN, "Metal1", "Metal2")
         # each half drives its own line and crosses its neutraliser to the other
-        drains = {("p", "l"): Y_DP, ("p", "n"): Y_DN, ("p", "d"): Y_DUM,
-                  ("n", "l"): Y_DN, ("n", "n"): Y_DP, ("n", "d"): Y_DUM}
-        for (half, name), y in drains.items():
-            upper = "Metal3" if y == Y_DUM else "Metal5"
-            via(top, x + pins[f"drain_{half}"][name], y0 + y, "Metal1", upper, vertical=True)
+        drains = {("p", "l"): "dp", ("p", "n"): "dn", ("p", "d"): "dum",
+                  ("n", "l"): "dn", ("n", "n"): "dp", ("n", "d"): "dum"}
+        for (half, name), net in drains.items():
+            centre = x + pins[f"drain_{half}"][name]
+            # Give each line drain two cuts a level, for 0.6 mA at the most.
+            if net != "dum":
+                column(top, centre, y0 + DRAIN_COLUMN[net], 2, "Metal1", "Metal5")
+                continue
+
+            # Take each dummy drain up to the vdd rail on its own column and Metal4 strap.
+            low, high = column(top, centre, y0 + DUMMY_COLUMN, DUMMY_CUTS, "Metal1", "Metal4")
+            vwire(top, "Metal4", centre, high - 0.1, y0 + VDD_RAIL[0] + 0.1, DUMMY_STRAP)
+            # Mirror the strap's crossing under dn with a stub under dp, so both lines see the same vdd.
+            vwire(top, "Metal4", centre, y0 + LINE_EDGE["dp"][0] - LINE_WIDTH_PER_HALF * 7, low + 0.1, DUMMY_STRAP)
+            paths["taps"].setdefault("vdd", []).append(x + pins[f"drain_{half}"][name])
         via(top, x + pins["bit"], y0 + Y_B[role], "Metal2", "Metal3")
+
+        # Label every unit's transconductor drains, which netgen would otherwise leave unnamed.
+        for half in ("p", "n"):
+            label(top, "Metal2", f"xu{index}_s{half}", x + pins[f"cs_drain_{half}"], y0 + Y_SOURCE - 0.6)
+            paths["taps"].setdefault("vss", []).append(x + pins[f"gate_{half}"])
+            paths["taps"].setdefault("dp" if half == "p" else "dn", []).append(x + pins[f"drain_{half}"]["l"])
+    paths["unit"] = {key: pins[key] for key in ("cs_contacts", "cs_stub", "cascode_contacts")}
+    paths["unit"]["dummy_strap"] = [DUMMY_STRAP, VDD_RAIL[0] + 0.1 - (DUMMY_COLUMN + 0.41 * (DUMMY_CUTS - 1) + 0.045)]
 
     # one well tie along the row, since separate ties would break the buried layer's spacing
     place(top, pcell("ntap1", w=f"{x_end - x0 - 0.8:.2f}u", l="1u"), x0 + 0.4, y0 + Y_NTAP)
 
     spans = {"all": (x0, x_end), "inner": (x0 + UNIT, x_end - UNIT), "right": (x0 + UNIT, x_end)}
     for name, (metal, y, width, span) in RAILS.items():
-        hwire(top, metal, *spans[span], y0 + y, width)
+        if name not in LINE_EDGE:
+            hwire(top, metal, *spans[span], y0 + y, width)
     return x_end
 
+
+# Supply bus under the row. Everything below the row sits SHIFT lower to make room for it.
+SHIFT = 5.6
+BUS_Y = (-4.8, -0.4)
+BUS_RIGHT = 121.6
+# The gate resistors' Metal3 risers cross the bus through a gap in its Metal3.
+BUS_GAP = (39.8, 42.7)
+TAP_HALF_WIDTH = 0.95
+X_CENTROID = 52.0
 
 # Tail reference
 
@@ -376,6 +480,10 @@ def band(cell, channel, y_top, devices, below, above, tie):
 
     # rails out to the channel
     for net, y in rails.items():
+        if net == "centroid":
+            hwire(cell, "Metal2", right[net] - 0.3, X_CENTROID + 0.15, y, 0.3)
+            paths["centroid"] = {"y": y, "x": right[net] - 0.15, "stub": active_bottom - y + 0.15}
+            continue
         hwire(cell, "Metal2", CHANNEL[net] - 0.15, right[net], y, 0.3)
         channel.tap(net, y)
     for net, y in gate_rails.items():
@@ -405,7 +513,7 @@ def tail(top, channel):
         drain = {"O": "ref", "A": "drain_mid", "B": "drain_trim"}[role]
         gate = "drain_mid" if role == "A" else "drain_trim"
         pmos.append(("pmos", "4u", "0.5u", 1, index > 5, ("vdd", drain), gate))
-    y, _, _ = band(top, channel, -1.6, pmos, ["ref", "drain_mid", "drain_trim"], ["drain_trim", "drain_mid"],
+    y, _, _ = band(top, channel, -1.6 - SHIFT, pmos, ["ref", "drain_mid", "drain_trim"], ["drain_trim", "drain_mid"],
                    ("vdd", "ntap1"))
 
     # trim pair, ABBA, and the reference device
@@ -413,10 +521,11 @@ def tail(top, channel):
             ("nmos", "5u", "0.5u", 1, True, ("drain_trim", "source_trim"), "trim"),
             ("nmos", "5u", "0.5u", 1, False, ("source_trim", "drain_trim"), "trim"),
             ("nmos", "5u", "0.5u", 1, True, ("drain_mid", "source_mid"), "mid"),
-            ("nmos", "1.85u", "0.13u", 1, False, ("vss", "ref"), "ref")]
-    y, _, gate_rails = band(top, channel, y - 0.3, pair,
-                            ["source_mid", "source_trim", "drain_mid", "drain_trim", "ref"],
-                            ["mid", "trim", "ref"], ("vss", "ptap1"))
+            ("nmos", "1.85u", "0.13u", 1, False, ("centroid", "ref"), "ref")]
+    y, placed, gate_rails = band(top, channel, y - 0.3, pair,
+                                 ["source_mid", "source_trim", "drain_mid", "drain_trim", "ref", "centroid"],
+                                 ["mid", "trim", "ref"], ("vss", "ptap1"))
+    paths["centroid"]["contacts"] = placed[-1].contacts[0]
     label(top, "Metal2", "trim", CHANNEL["mid"] - 0.45, gate_rails["trim"])
 
     # sinks: master input split around the two tail sinks
@@ -456,14 +565,82 @@ def plate_via(cell, x, y):
     box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
+# Supply bus and rail
+
+def vss_bus(top):
+    """Metal1 to Metal5 under the row, tied to each transconductor's sources by its own via array."""
+    low, high = BUS_Y
+    x_stack = X_VDD - 0.6
+    extents = {"Metal1": [(0.0, BUS_RIGHT)], "Metal2": [(0.0, BUS_RIGHT)],
+               "Metal3": [(0.0, BUS_GAP[0]), (BUS_GAP[1], BUS_RIGHT)],
+               "Metal4": [(0.0, x_stack)], "Metal5": [(0.0, x_stack)]}
+    box(top, "Metal1", 0.0, low, BUS_RIGHT, 0.2)
+    for metal, pieces in extents.items():
+        for x1, x2 in pieces:
+            box(top, metal, x1, low, x2, high)
+    widths = {metal: high - low for metal in extents}
+    widths["Metal1"] = 0.2 - low
+    paths["buses"]["vss"] = {"pin": BUS_RIGHT - 0.4,
+                             "layers": [[metal, widths[metal], x1, x2] for metal, pieces in extents.items()
+                                        for x1, x2 in pieces]}
+
+    # via arrays at each transconductor, and at the pin end
+    for x in paths["taps"]["vss"]:
+        counts = cut_array(top, x - TAP_HALF_WIDTH, low, x + TAP_HALF_WIDTH, high, ["Via1", "Via2", "Via3", "Via4"])
+    beyond = max(paths["taps"]["vss"]) + TAP_HALF_WIDTH + 0.5
+    cut_array(top, beyond, low, x_stack - 0.2, high, ["Via1", "Via2", "Via3", "Via4"])
+    cut_array(top, x_stack + 0.2, low, BUS_RIGHT, high, ["Via1", "Via2"])
+    riser = 0.39 - (low + high) / 2
+    paths["tap_elements"]["vss"] = [
+        cut_record("source contacts", 1, "Contact", paths["unit"]["cs_contacts"]),
+        wire_record("source strips", 1, *[("Metal1", 0.16, paths["unit"]["cs_stub"])] * 2),
+        wire_record("tie rail into the bus", 1, ("Metal1", 2 * TAP_HALF_WIDTH, riser)),
+    ] + [cut_record(f"{name} array", 1, name, counts) for name in ("Via1", "Via2", "Via3", "Via4")]
+
+
+def vdd_rail(top):
+    """Metal4 and Metal5 over the steering drivers, carrying the dummy cascodes' current to the vdd pin."""
+    low, high = VDD_RAIL
+    right = X_VDD + 0.15
+    for metal in ("Metal4", "Metal5"):
+        box(top, metal, 0.0, low, right, high)
+    paths["buses"]["vdd"] = {"pin": X_VDD, "layers": [[metal, high - low, 0.0, right] for metal in ("Metal4", "Metal5")]}
+    for x in paths["taps"]["vdd"]:
+        counts = cut_array(top, x - TAP_HALF_WIDTH, low, x + TAP_HALF_WIDTH, high, ["Via4"])
+    cut_array(top, max(paths["taps"]["vdd"]) + TAP_HALF_WIDTH + 0.5, low, right, high, ["Via4"])
+    width, length = paths["unit"]["dummy_strap"]
+    paths["tap_elements"]["vdd"] = [
+        cut_record("drain contacts", 1, "Contact", paths["unit"]["cascode_contacts"]),
+    ] + [cut_record(f"{name} column", 1, name, DUMMY_CUTS) for name in ("Via1", "Via2", "Via3")] + [
+        wire_record("strap", 1, ("Metal4", width, length)),
+        cut_record("Via4 array", 1, "Via4", counts),
+    ]
+
+
+def line_rails(top, x_end):
+    """Drain rails that widen toward the ports as each line cascode adds its current."""
+    for net, (edge, direction) in LINE_EDGE.items():
+        metal, _, least, _ = RAILS[net]
+        taps = sorted(paths["taps"][net])
+        edges = [UNIT] + taps + [x_end]
+        pieces = []
+        for count, (left, right) in enumerate(zip(edges, edges[1:])):
+            width = max(least, LINE_WIDTH_PER_HALF * count)
+            box(top, metal, left, edge, right, edge + direction * width)
+            pieces.append([metal, width, left, right])
+        paths["buses"][net] = {"pin": x_end - 0.5, "layers": pieces}
+        paths["tap_elements"][net] = [cut_record("drain contacts", 1, "Contact", paths["unit"]["cascode_contacts"])] + [
+            cut_record(f"{name} column", 1, name, 2) for name in ("Via1", "Via2", "Via3", "Via4")]
+
+
 # Core floorplan
 
-Y_RB = -30.0
-Y_RD = {"XRDG": -32.0, "XRDH": -34.0, "XRDL": -36.0}
+Y_RB = -30.0 - SHIFT
+Y_RD = {"XRDG": -32.0 - SHIFT, "XRDH": -34.0 - SHIFT, "XRDL": -36.0 - SHIFT}
 X_RD = 0.5
 X_RB = {"gp": 40.0, "gn": 42.0}
 CAPS = {"gp": (53.6, Y_GP), "gn": (81.6, Y_GN)}
-CAP_Y, CAP = -27.9, 25.8
+CAP_Y, CAP = -27.9 - SHIFT, 25.8
 X_VSS, X_VDD = 119.6, 120.4
 
 
@@ -474,6 +651,28 @@ def build():
     print("dtf_tapcore: drawing the tail reference")
     channel = Channel(top)
     tail(top, channel)
+
+    print("dtf_tapcore: drawing the supply bus and rail")
+    vss_bus(top)
+    vdd_rail(top)
+    line_rails(top, x_end)
+
+    # Return the reference device to the bus at the transconductors' centroid.
+    centroid = paths["centroid"]
+    vwire(top, "Metal3", X_CENTROID, centroid["y"] - 0.15, BUS_Y[0] + 0.3, 0.3)
+    column(top, X_CENTROID, centroid["y"], 2, "Metal2", "Metal3")
+    paths["buses"]["ref"] = {"pin": X_CENTROID, "layers": []}
+    paths["taps"]["ref"] = [X_CENTROID]
+    # XMREF copies a transconductor half at 1.85 um of its 10 um
+    share = 1.85 / 10
+    paths["tap_elements"]["ref"] = [
+        cut_record("source contacts", share, "Contact", centroid["contacts"]),
+        wire_record("source strip", share, ("Metal1", 0.16, centroid["stub"])),
+        cut_record("Via1", share, "Via1", 1),
+        wire_record("return rail", share, ("Metal2", 0.3, X_CENTROID - centroid["x"])),
+        cut_record("Via2 column", share, "Via2", 2),
+        wire_record("riser to the bus", share, ("Metal3", 0.3, BUS_Y[0] + 0.3 - centroid["y"])),
+    ]
 
     # gate bias resistors from the reference to each half's gate rail
     for net, x in X_RB.items():
@@ -514,9 +713,6 @@ def build():
         hwire(top, metal, x_end - 0.5, X_VSS + 0.3, y, width)
         via(top, X_VSS, y, metal, "Metal3", vertical=metal == "Metal1")
     vwire(top, "Metal4", X_VDD, Y_RD["XRDH"], Y_NTAP + 0.8, 0.3)
-    hwire(top, "Metal3", x_end - 0.5, X_VSS - 0.5, Y_DUM, 0.4)
-    via(top, X_VSS - 0.6, Y_DUM, "Metal3", "Metal4")
-    hwire(top, "Metal4", X_VSS - 0.8, X_VDD + 0.15, Y_DUM, 0.4)
     hwire(top, "Metal1", x_end - 0.5, X_VDD + 0.3, Y_NTAP + 0.5, 0.8)
     via(top, X_VDD, Y_NTAP + 0.5, "Metal1", "Metal4", vertical=True)
 
@@ -545,11 +741,12 @@ def build():
     for name in ("b0", "b1", "b2"):
         label(top, "Metal2", name, x_end - 0.5, RAILS[name][1])
     label(top, "Metal1", "vcas", x_end - 0.5, Y_VCAS)
-    label(top, "Metal3", "vss", X_VSS, Y_PTAP2 - 2.0)
-    label(top, "Metal4", "vdd", X_VDD, Y_PTAP2 - 2.0)
+    label(top, "Metal3", "vss", paths["buses"]["vss"]["pin"], sum(BUS_Y) / 2)
+    label(top, "Metal4", "vdd", X_VDD, sum(VDD_RAIL) / 2)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
+    PATHS_OUTPUT.write_text(json.dumps(paths, indent=1) + "\n")
     bounds = top.dbbox()
     print(f"dtf_tapcore: wrote {OUTPUT}, {bounds.width():.2f} x {bounds.height():.2f} um")
 
