@@ -5,7 +5,7 @@ BENCHES := delay gd s11 corr weights fir power startup codestep reflect trim pre
 DECODER_BENCHES := logic flow
 PYTHON := python3
 
-.PHONY: all deps layout pulse test unit signoff pending crossed crossed-runs model-records datasheet datasheet-runs $(BENCHES) $(DECODER_BENCHES)
+.PHONY: all deps layout drops tapcore-rc pulse test unit signoff pending crossed crossed-runs model-records datasheet datasheet-runs $(BENCHES) $(DECODER_BENCHES)
 
 all: deps layout $(BENCHES) $(DECODER_BENCHES)
 
@@ -16,6 +16,19 @@ deps:
 layout:
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir klayout
 	$(PYTHON) layout/dtf_tapcore.py
+	$(PYTHON) layout/drops.py build/gds/dtf_tapcore_paths.json
+
+# The drawn core's wiring drop table, committed with the layout script that it is computed from
+drops: layout
+	$(PYTHON) layout/drops.py build/gds/dtf_tapcore_paths.json --out doc/dtf_tapcore_drops.rst \
+		--note "Regenerate it with make drops."
+
+# The drawn core with wiring resistance, outside CI, which extracts capacitance only
+RC_CONFIG := benches/tapcore_rc.toml
+RC_CORNERS := tt,slow_cold,fast_hot
+
+tapcore-rc: layout
+	signoff sim $(RC_CONFIG) core core_dc --corner $(RC_CORNERS) -j 2 --out build/tapcore_rc
 
 pulse:
 	$(PYTHON) benches/pulse.py

@@ -12,9 +12,11 @@ from model import chip, spice  # noqa: E402
 
 MARKER = "headroom_state"
 LINE_NODES = ["out_p", "out_n"] + [f"xdut.drain{node}_{half}" for node in range(1, 5) for half in ("p", "n")]
-# Schematic units are xtapK.xuJ.sp. The extracted core flattens them to xtap1.xuJ_sp and
-# names only the b0 unit's (xu4), because the b1 and the b2 units are interchangeable to netgen.
+# Schematic units are xtapK.xuJ.sp. The extracted core flattens them to xtap1.xuJ_sp, which
+# the layout labels in its top cell for every unit. The core's vss pin is the fixture's ground,
+# so each drain reads against it directly.
 SOURCE_NODES = r"xdut\.xtap[1-5]\.xu[1-7][._]s[pn]"
+UNITS = range(1, 8)
 SWEEP = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
 CS_LEAST = 0.3
 LINE_LEAST = 0.8
@@ -27,12 +29,22 @@ def state(label):
     return "\n".join(steps)
 
 
+def drains(text):
+    """Every unit's CS drain of every tap, by (tap, unit, half); a missing one raises."""
+    found = {}
+    for name, value in spice.matching(text, SOURCE_NODES).items():
+        match = re.search(r"xtap(\d)\.xu(\d)[._]s([pn])$", name, re.I)
+        found[(int(match[1]), int(match[2]), match[3].lower())] = value
+    missing = [f"tap {tap} unit {unit} {half}" for tap in chip.TAPS for unit in UNITS for half in "pn"
+               if (tap, unit, half) not in found]
+    if missing:
+        raise spice.SpiceError(f"the run printed no CS drain for {', '.join(missing)}")
+    return found
+
+
 def levels(text):
     """(least CS drain, least drain-line DC, least drain-line level in the pulse)."""
-    sources = spice.matching(text, SOURCE_NODES)
-    taps = {int(re.search(r"xtap(\d)", name)[1]) for name in sources}
-    if taps != set(chip.TAPS) or len(sources) < 2 * len(taps):
-        raise spice.SpiceError(f"found transconductor drains of taps {sorted(taps)} only, {len(sources)} in all")
+    sources = drains(text)
     lines = spice.values(text, LINE_NODES)
     lowest = min(spice.values(text, [f"low_{index}" for index in range(len(LINE_NODES))]).values())
     return min(sources.values()), min(lines.values()), lowest
@@ -72,6 +84,9 @@ def main():
     trims = spice.values(parts[""], [f"trim{position}" for position in chip.TAPS])
 
     settled = levels(parts["settled"])
+    tap_one = drains(parts["settled"])
+    print("headroom: tap 1 CS drains at the settled trims, units 1 to 7, p/n: "
+          + ", ".join(f"{tap_one[(1, unit, 'p')]:.3f}/{tap_one[(1, unit, 'n')]:.3f}" for unit in UNITS) + " V")
     top = levels(parts["top"])
     print(f"headroom: settled trims {chip.listed(trims.values(), '.3f')} V")
     print(f"cs_min_v = {settled[0]:.4f}")

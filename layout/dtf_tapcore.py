@@ -341,7 +341,7 @@ LINE_WIDTH_PER_HALF = 0.3
 # Drain columns: the dp and dn columns' first cuts, and the dummy column's, which must
 # clear the cascodes' Metal2 source rail below and the gate bars above.
 DRAIN_COLUMN = {"dp": 9.895, "dn": 11.445}
-DUMMY_COLUMN, DUMMY_CUTS, DUMMY_STRAP = 9.995, 5, 0.6
+DUMMY_COLUMN, DUMMY_CUTS, DUMMY_STRAP, DUMMY_SPREAD = 9.995, 5, 0.6, 0.45
 VDD_RAIL = (15.6, 22.0)
 
 
@@ -372,8 +372,13 @@ def unit_row(top, x0, y0):
                 column(top, centre, y0 + DRAIN_COLUMN[net], 2, "Metal1", "Metal5")
                 continue
 
-            # Take each dummy drain up to the vdd rail on its own column and Metal4 strap.
-            low, high = column(top, centre, y0 + DUMMY_COLUMN, DUMMY_CUTS, "Metal1", "Metal4")
+            # Take each dummy drain up to the vdd rail on its own column and Metal4 strap. Only
+            # the Via1 column must stay on the drain strip, so Via2 and Via3 spread to three columns.
+            low, high = column(top, centre, y0 + DUMMY_COLUMN, DUMMY_CUTS, "Metal1", "Metal2")
+            for offset in (-DUMMY_SPREAD, 0.0, DUMMY_SPREAD):
+                column(top, centre + offset, y0 + DUMMY_COLUMN, DUMMY_CUTS, "Metal2", "Metal4")
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                box(top, metal, centre - DUMMY_SPREAD - 0.13, low, centre + DUMMY_SPREAD + 0.13, high)
             vwire(top, "Metal4", centre, high - 0.1, y0 + VDD_RAIL[0] + 0.1, DUMMY_STRAP)
             # Mirror the strap's crossing under dn with a stub under dp, so both lines see the same vdd.
             vwire(top, "Metal4", centre, y0 + LINE_EDGE["dp"][0] - LINE_WIDTH_PER_HALF * 7, low + 0.1, DUMMY_STRAP)
@@ -611,7 +616,8 @@ def vdd_rail(top):
     width, length = paths["unit"]["dummy_strap"]
     paths["tap_elements"]["vdd"] = [
         cut_record("drain contacts", 1, "Contact", paths["unit"]["cascode_contacts"]),
-    ] + [cut_record(f"{name} column", 1, name, DUMMY_CUTS) for name in ("Via1", "Via2", "Via3")] + [
+        cut_record("Via1 column", 1, "Via1", DUMMY_CUTS),
+    ] + [cut_record(f"{name} columns", 1, name, 3 * DUMMY_CUTS) for name in ("Via2", "Via3")] + [
         wire_record("strap", 1, ("Metal4", width, length)),
         cut_record("Via4 array", 1, "Via4", counts),
     ]

@@ -52,3 +52,31 @@ def test_highest_trim_takes_the_tighter_budget_either_order(source_cross, line_c
 def test_highest_trim_whole_range_and_none():
     assert headroom.highest_trim(sweep(2.0, 3.0)) == pytest.approx(1.0)
     assert headroom.highest_trim(sweep(0.1, 3.0)) is None
+
+
+def every_drain(skip=None, low=None):
+    """A settled section printing all 70 CS drains, tap 1 in the extracted form, at 0.35 V."""
+    lines = []
+    for tap in range(1, 6):
+        for unit in range(1, 8):
+            for half in "pn":
+                if (tap, unit, half) == skip:
+                    continue
+                name = f"xdut.xtap{tap}.xu{unit}_s{half}" if tap == 1 else f"xdut.xtap{tap}.xu{unit}.s{half}"
+                value = 0.29 if (tap, unit, half) == low else 0.35
+                lines.append(f"{name} = {value:e}")
+    return "\n".join(lines + ["xdut.xtap1.xend1_sp = 1.0e-03"]) + "\n"
+
+
+@pytest.mark.parametrize("low", [(1, 1, "p"), (1, 7, "n"), (3, 2, "n")])
+def test_drains_reads_every_unit_and_finds_the_lowest(low):
+    found = headroom.drains(every_drain(low=low))
+    assert len(found) == 70
+    assert min(found.values()) == pytest.approx(0.29)
+    assert min(found, key=found.get) == low
+
+
+@pytest.mark.parametrize("skip", [(1, 2, "p"), (1, 6, "n"), (5, 7, "p")])
+def test_drains_refuses_a_missing_unit(skip):
+    with pytest.raises(spice.SpiceError, match=f"tap {skip[0]} unit {skip[1]} {skip[2]}"):
+        headroom.drains(every_drain(skip=skip))
