@@ -20,32 +20,32 @@ XU7 gp gn dp dn vdd b2 vcas vdd vss dtf_unit
 XEND2 vss vss vdd vdd vdd vss vcas vdd vss dtf_unit
 
 * Wire loads from the extraction of the drawn dtf_tapcore in the run
-* signoff run signoff/dtf_tapcore.toml of commit f16d9ca: each net's wiring
+* signoff run signoff/dtf_tapcore.toml of commit 28aa27a: each net's wiring
 * capacitance with the p and n halves averaged, and the couplings between the
 * halves kept as loads of their own because a differential signal sees them twice.
 * gate nodes, rails and bias resistor taps
-XCWGP gp vss cparasitic c=18.4f
-XCWGN gn vss cparasitic c=18.4f
-XCWGG gp gn cparasitic c=6.3f
+XCWGP gp vss cparasitic c=21.7f
+XCWGN gn vss cparasitic c=21.7f
+XCWGG gp gn cparasitic c=6.4f
 
 * drain lines, the drain strips' coupling to the cascode nodes included
-XCWDP dp vss cparasitic c=16.9f
-XCWDN dn vss cparasitic c=16.9f
-XCWDD dp dn cparasitic c=4.1f
+XCWDP dp vss cparasitic c=23.0f
+XCWDN dn vss cparasitic c=23.0f
+XCWDD dp dn cparasitic c=4.2f
 
 * ports to the line nodes, outside the plates
-XCWLP linep vss cparasitic c=2.0f
-XCWLN linen vss cparasitic c=2.0f
+XCWLP linep vss cparasitic c=2.1f
+XCWLN linen vss cparasitic c=2.1f
 XCWLL linep linen cparasitic c=1.4f
 
-* coupling capacitor bottom plates to substrate
-XCBP linep vss cparasitic c=7.5f
-XCBN linen vss cparasitic c=7.5f
+* coupling capacitor bottom plates to substrate and the vss bus
+XCBP linep vss cparasitic c=8.3f
+XCBN linen vss cparasitic c=8.3f
 
 * steering rails
-XCWB0 b0 vss cparasitic c=28.9f
-XCWB1 b1 vss cparasitic c=47.4f
-XCWB2 b2 vss cparasitic c=52.7f
-XCWVC vcas vss cparasitic c=70.5f
+XCWB0 b0 vss cparasitic c=30.1f
+XCWB1 b1 vss cparasitic c=48.6f
+XCWB2 b2 vss cparasitic c=54.7f
+XCWVC vcas vss cparasitic c=75.7f
 
 .ends dtf_tap

@@ -162,6 +162,40 @@ Extracted transconductors read less gate capacitance
    schematic taps 2 to 5 present about 14 fF more than tap 1 (157.7 against 143.8 fF, tap
    deck of the predict bench at tt). The line's end nodes are sized for the extracted tap 1.
 
+Supply return drawn for no current
+   The first drawing returned all 14 transconductor sources through the substrate ties'
+   0.6 um Metal1 rail and single-cut via stacks, which the review of the landed design
+   computed at about 60 to 190 mV above the vss pin, with milliamperes on single cuts.
+   The dummy cascodes returned up to 14 unit currents through one 0.4 um Metal3 rail and a
+   single Via3, and each line cascode reached its Metal5 rail through one cut a level. The
+   core now has a Metal1 to Metal5 vss bus under the row with a via array at every
+   transconductor, a Metal4 and Metal5 vdd rail over the steering drivers fed by each dummy
+   drain's own via columns, two cuts a level on every line drain, and XMREF returned to the
+   bus beside the row's centre. ``layout/drops.py`` computes the drops from the drawn
+   geometry.
+
+Drain rails over their current limit
+   At the most current the core can draw (about 0.6 mA a unit half) a 0.3 um Metal5 drain
+   rail carries 4.2 mA near its port against 0.6 mA. The rails now widen by 0.3 um for each
+   line cascode toward the port, dp downward and dn upward, which added about 6 fF to each
+   line net. The dummy drains' Metal4 straps cross under the widened dn rail, so each also
+   has a stub under dp to keep the halves within 0.2 fF of each other.
+
+Dummy drain columns too resistive
+   Five cuts a level on the dummy drain strip gave 7.0 mV from the dummy node to the vdd pin
+   at the high metal corner, and the resistance extraction read about 7 % more than the
+   computed figure. Only the Via1 column must sit on the drain strip, so Via2 and Via3 now
+   spread over three columns, which brought the computed drop to 5.4 mV.
+
+Via pads too close in the dummy columns
+   Three 0.26 um via columns 0.45 um apart left 0.19 um notches on Metal2 to Metal4 (M2.b to
+   M4.b). One pad now covers all three columns.
+
+Bus gap under the gate resistors' risers
+   The gate resistors reach gp and gn on Metal3 across the vss bus, so the bus's Metal3 has a
+   gap there. At 0.2 um from the risers it failed M3.b and M3.e (0.24 um beside a wide line).
+   The gap is now 0.3 um clear of each riser.
+
 Master bias and vcas
 --------------------
 

@@ -37,9 +37,77 @@ gate resistors stand beside the tail, and the two 60 kohm and the 47 kohm resist
 along the bottom edge. The coupling capacitors sit under the right half of the row, mirrored
 about their common edge, and each top plate reaches its own gate rail by a TopMetal1 tab.
 
-The drain rails dp and dn run on Metal5 over the cascodes with the vdd rail between them on
-Metal3, so each line sees the same neighbours and little of the other. The gate rails gp and
-gn run on Metal2 0.85 um apart.
+The drain rails dp and dn run on Metal5 over the cascodes with a Metal3 vdd rail between
+them, so each line sees the same neighbours and little of the other. Each rail keeps its inner
+edge and widens by 0.3 um at every line cascode toward its port, dp downward and dn upward.
+The gate rails gp and gn run on Metal2 0.85 um apart.
+
+Supply and bias paths
+---------------------
+
+Capacitance extraction cannot see wiring resistance, so the DC paths are drawn for their
+currents:
+
+* A vss bus of Metal1 to Metal5, 4.4 um wide (5 um on Metal1), runs under the whole row and
+  carries the transconductor currents to the vss pin at its right end. Each transconductor
+  half reaches it through its two source strips, the substrate tie's Metal1 and its own via
+  array of 36 cuts a level. The bus's Metal3 has a gap where the gate resistors' Metal3
+  risers cross it. Everything below the row sits 5.6 um lower than before to make room.
+* A Metal4 and Metal5 vdd rail, 6.4 um wide, runs over the steering drivers and carries the
+  dummy cascodes' current to the vdd pin at its right end. Each dummy drain has its own
+  column of five Via1 cuts on the drain strip, fifteen cuts a level on Via2 and Via3, a
+  0.6 um Metal4 strap up to the rail and a Via4 array there. A Metal4 stub of the same
+  width under dp mirrors the strap's crossing under dn.
+* Every line cascode drain reaches its Metal5 rail with two cuts a level.
+* XMREF's source does not touch the tail's substrate tie. A Metal2 rail and a Metal3 riser
+  take it to the bus at x = 52 um, 2 um from the centroid of the transconductors that it
+  copies (the row's centre), so XMREF sees the same ground as the average transconductor.
+* vcas carries no DC current (cascode gates and the drivers' pull-ups only) and keeps its
+  Metal1 rail. The tail's own currents (up to about 0.1 mA) return through the tail's ties.
+
+The budget is at most 10 mV from any transconductor source to the vss pin and from any
+dummy drain to the vdd pin, at the high-resistance metal corner, and every wire and cut
+within the process's DC current limits. The drops are taken at 0.3 mA per unit half, the
+trim's cap of 0.25 mA with room for spread. The current limits are checked at 0.6 mA per
+unit half, the most that the core can draw (every unit on, trim at the top of its pin range,
+fast_hot). The resistances are the kit's Magic extraction figures:
+
+============== ================== ==================
+Layer          High corner        Typical
+============== ================== ==================
+Contact        22 ohm a cut       17 ohm a cut
+Via1 to Via4   20 ohm a cut       9 ohm a cut
+Metal1         135 mohm/sq        110 mohm/sq
+Metal2 to 5    103 mohm/sq        88 mohm/sq
+============== ================== ==================
+
+The current limits are those of the kit's SG13G2 Process Specification (Rev. 1.2, section
+2.15, Maximum Current Densities), which hold for 11 years at 105 C and are therefore
+conservative at 85 C:
+
+============== ============================================================
+Layer          DC limit
+============== ============================================================
+Metal1         0.36 mA for widths of 0.16 to 0.36 um, 1 mA/um above
+Metal2 to 5    0.6 mA for widths of 0.2 to 0.3 um, 2 mA/um above
+TopMetal1      15 mA/um
+Contact        0.3 mA a cut
+Via1 to Via4   0.4 mA a cut
+============== ============================================================
+
+``layout/dtf_tapcore.py`` writes every DC path's elements (cut counts, metals, widths and
+lengths, and where each tap joins its bus) to ``build/gds/dtf_tapcore_paths.json`` while
+it draws them, and ``layout/drops.py`` computes the drops and loadings from that file.
+``make layout`` fails if a budgeted drop or a limit is exceeded, and ``make drops`` rewrites
+the table below. A bus element carries every tap to its left, and the layers of a bus
+element are taken in parallel. Each element's loading is its current against its limit,
+with parallel wires sharing the current by conductance.
+
+.. include:: dtf_tapcore_drops.rst
+
+The line drains are not budgeted, because dp and dn are line nodes, but the far unit's
+line cascode drain sits about 22 mV below its port at the high corner. The neutralisers
+carry no DC current in this circuit, so they are not counted on the drain rails.
 
 Ports
 -----
@@ -54,48 +122,92 @@ linen    Metal5   lower right corner of the n coupling capacitor's plate
 dp, dn   Metal5   right end of the drain rails
 b0 to b2 Metal2   right end of the bit rails
 vcas     Metal1   right end of the vcas rail
-vdd      Metal4   supply strap at the right edge
-vss      Metal3   supply strap at the right edge
+vdd      Metal4   right end of the vdd rail over the steering drivers
+vss      Metal3   right end of the vss bus under the row
 trim     Metal2   left end of the trim pair's gate rail
 ibias    Metal1   left end of the master input's gate bar
 ======== ======== ======================================================
 
+The top cell also labels each unit's transconductor drains on Metal2 (``xu1_sp`` to
+``xu7_sn``), so that the extraction names all seven units, which netgen would otherwise
+leave unnamed wherever units are interchangeable. The headroom bench reads them.
+
 Results
 -------
 
-The figures are from ``signoff run signoff/dtf_tapcore.toml`` of commit f16d9ca, on the
-extracted netlist.
+The figures are from ``signoff run signoff/dtf_tapcore.toml -j 2`` of commit 28aa27a, on
+the extracted netlist (capacitance only).
 
 ======================================================= ========= ======= =========
 Figure                                                   tt        slow    fast_hot
                                                                    _cold
 ======================================================= ========= ======= =========
-Group delay change, code 1 to 7, 1 to 5 GHz (ps)         0.192     0.178   0.204
+Group delay change, code 1 to 7, 1 to 5 GHz (ps)         0.186     0.172   0.199
 ======================================================= ========= ======= =========
 
-DRC has no errors and LVS matches uniquely. The core measures 126.1 um by 63.25 um
-(7976 um2) and carries 566 fF of wiring capacitance. The wiring on each line port is:
+DRC has no errors and LVS matches uniquely. The core measures 127.0 um by 68.85 um
+(8744 um2) and carries 642 fF of wiring capacitance. The wiring on each line port is:
 
 ======== ============================================================
 Net      Wiring capacitance
 ======== ============================================================
-linep    11.3 fF, 7.5 fF of it the capacitor's bottom plate to vss
-dp       21.1 fF, 4.1 fF of it to dn, 10.6 fF of it the drain strips'
-         coupling to the cascode nodes inside the devices
-gp       25.3 fF, 6.3 fF of it to gn
+linep    12.0 fF, 8.4 fF of it to vss (the capacitor's bottom plate and the bus)
+dp       27.3 fF, 4.2 fF of it to dn
+gp       28.9 fF, 6.4 fF of it to gn
 ======== ============================================================
 
-The n half is within 1.3 fF of the p half on every line net.
+The supply paths added 0.7 fF on linep, 6.2 fF on dp and 3.6 fF on gp against the
+earlier drawing (11.3, 21.1 and 25.3 fF), most of it from the widened drain rails and the
+longer coupling-capacitor tabs. The n half is within 1.7 fF of the p half on every line net (dn 27.1 fF, gn 27.2 fF, linen 11.6 fF).
 
-In the filter the extracted core is tap 1. The predict bench of ``signoff/dtf5.toml``
-reads it at tt as 143.8 fF at the input and 80.5 fF at the output of each half, which the
+In the filter the extracted core is tap 1. Before the supply paths were drawn (commit
+f16d9ca), the predict bench of ``signoff/dtf5.toml`` read it at tt as 143.8 fF at the input and 80.5 fF at the output of each half, which the
 lines were sized for (about 150 fF and 70 fF plus 10 fF of wire). Taps 2 to 5 carry these
 wire loads as estimates, and then present 157.7 fF and 80.9 fF in the same tap deck. The
 extra input capacitance of the schematic copy comes from its transistors: with every wire
 load removed, the schematic core presents 122.2 fF at the input and the extracted one
 109.5 fF. The extraction writes each two-finger transconductor as two single-finger
 devices, and at the operating point the kit's model gives the pair 2.6 fF of intrinsic gate
-capacitance against 4.0 fF for the two-finger device.
+capacitance against 4.0 fF for the two-finger device. The predict bench has not been rerun
+on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run above.
 
 The layout fault ``tests/faults/core_drain_crossed.patch`` puts the p half's line cascode
-drains on the dn rail, and LVS catches it.
+drain columns on the dn rail, and LVS catches it (the same run).
+
+Resistance extraction
+---------------------
+
+Sign-off extracts capacitance only. ``benches/tapcore_rc.toml``, outside ``signoff/``,
+extracts the core with ``parasitics = "rc"`` and runs the core bench and ``benches/core_dc.sp``
+on it, and ``make tapcore-rc`` runs both at the three corners. The DC bench sets every bit
+(code 7) and then code 0, each at a trim of 0.6 V and of 1.0 V, and
+``benches/core_dc.py`` finds each unit's transconductors and dummy cascodes in the extracted
+netlist and prints each transconductor's drain and highest source piece against the vss pin
+and each dummy drain's drop below the vdd pin. Magic writes the same resistances at every
+corner, the kit's typical figures, so the drops follow the corner's current only.
+
+The figures below are from ``signoff sim benches/tapcore_rc.toml core_dc --corner
+tt,slow_cold,fast_hot -j 2`` and the same command for the core bench, on the layout of
+commit 28aa27a. The current per unit half is the dp port's current over seven.
+
+================================================ ========= =========== ===========
+Figure                                           tt        slow_cold   fast_hot
+================================================ ========= =========== ===========
+Current per unit half, trim 0.6 V (mA)           0.255     0.190       0.340
+Least CS drain, trim 0.6 V (V)                   0.3656    0.3413      0.3725
+Highest CS source above the vss pin (mV)         1.58      1.18        2.11
+Largest dummy drain drop below vdd, code 0 (mV)  3.37      2.52        4.50
+Current per unit half, trim 1.0 V (mA)           0.466     0.339       0.585
+Least CS drain, trim 1.0 V (V)                   0.2866    0.2778      0.2892
+Highest CS source above the vss pin (mV)         2.87      2.08        3.61
+Largest dummy drain drop below vdd, code 0 (mV)  6.17      4.46        7.75
+Group delay change, code 1 to 7 (ps)             0.167     0.148       0.185
+================================================ ========= =========== ===========
+
+Per milliampere of unit-half current the extraction gives 6.2 mV on the vss path and
+13.2 mV on the dummy path, against 6.6 and 12.3 mV/mA computed from the geometry at the
+same typical resistances, so the computed dummy drop is about 7 % low and the source drop
+about 6 % high. Scaled by 1.07, the dummy path's 5.4 mV at the high corner and 0.3 mA stays
+under 6 mV. The source rise falls from unit 1 to unit 7 by about 0.4 mV at trim 0.6 V, and
+the CS drains of all fourteen halves agree within 0.3 mV at tt. The least CS drain at the
+top of the trim range (0.29 V) is the core alone at that current, not a wiring drop.
