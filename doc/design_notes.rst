@@ -169,7 +169,7 @@ Supply return drawn for no current
    The dummy cascodes returned up to 14 unit currents through one 0.4 um Metal3 rail and a
    single Via3, and each line cascode reached its Metal5 rail through one cut a level. The
    core now has a Metal1 to Metal5 vss bus under the row with a via array at every
-   transconductor, a Metal4 and Metal5 vdd rail over the steering drivers fed by each dummy
+   transconductor and a TopMetal1 loop that feeds its far end, a Metal4 and Metal5 vdd rail over the steering drivers fed by each dummy
    drain's own via columns, two cuts a level on every line drain, and XMREF returned to the
    bus beside the row's centre. ``layout/drops.py`` computes the drops from the drawn
    geometry.
@@ -190,6 +190,11 @@ Dummy drain columns too resistive
 Via pads too close in the dummy columns
    Three 0.26 um via columns 0.45 um apart left 0.19 um notches on Metal2 to Metal4 (M2.b to
    M4.b). One pad now covers all three columns.
+
+Overlapping via arrays at the bus's right end
+   The array that stitches the bus beside the pin and the array under the loop's Via4 landing
+   overlapped, which put cuts closer than 0.22 um (V3.b, V4.b). One array now covers the
+   right end.
 
 Bus gap under the gate resistors' risers
    The gate resistors reach gp and gn on Metal3 across the vss bus, so the bus's Metal3 has a

@@ -53,6 +53,9 @@ currents:
   half reaches it through its two source strips, the substrate tie's Metal1 and its own via
   array of 36 cuts a level. The bus's Metal3 has a gap where the gate resistors' Metal3
   risers cross it. Everything below the row sits 5.6 um lower than before to make room.
+* A TopMetal1 loop, 2.6 um wide, runs from the pin up the right edge, over the row and down
+  the left edge to the bus's left end, which the bus's Metal4 and Metal5 reach across the
+  tail's wiring channel. The bus is therefore fed from both ends.
 * A Metal4 and Metal5 vdd rail, 6.4 um wide, runs over the steering drivers and carries the
   dummy cascodes' current to the vdd pin at its right end. Each dummy drain has its own
   column of five Via1 cuts on the drain strip, fifteen cuts a level on Via2 and Via3, a
@@ -79,6 +82,8 @@ Contact        22 ohm a cut       17 ohm a cut
 Via1 to Via4   20 ohm a cut       9 ohm a cut
 Metal1         135 mohm/sq        110 mohm/sq
 Metal2 to 5    103 mohm/sq        88 mohm/sq
+TopVia1        4 ohm a cut        2.2 ohm a cut
+TopMetal1      21 mohm/sq         18 mohm/sq
 ============== ================== ==================
 
 The current limits are those of the kit's SG13G2 Process Specification (Rev. 1.2, section
@@ -93,15 +98,17 @@ Metal2 to 5    0.6 mA for widths of 0.2 to 0.3 um, 2 mA/um above
 TopMetal1      15 mA/um
 Contact        0.3 mA a cut
 Via1 to Via4   0.4 mA a cut
+TopVia1        1.4 mA a cut
 ============== ============================================================
 
 ``layout/dtf_tapcore.py`` writes every DC path's elements (cut counts, metals, widths and
 lengths, and where each tap joins its bus) to ``build/gds/dtf_tapcore_paths.json`` while
 it draws them, and ``layout/drops.py`` computes the drops and loadings from that file.
 ``make layout`` fails if a budgeted drop or a limit is exceeded, and ``make drops`` rewrites
-the table below. A bus element carries every tap to its left, and the layers of a bus
-element are taken in parallel. Each element's loading is its current against its limit,
-with parallel wires sharing the current by conductance.
+the table below. Each bus, with the loop where there is one, is solved as a resistor network
+with every tap drawing its current, and the layers of a bus piece are taken in parallel.
+Each element's loading is its current against its limit, with parallel wires sharing the
+current by conductance.
 
 .. include:: dtf_tapcore_drops.rst
 

@@ -6,6 +6,8 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # Magic's extraction figures for the kit (ohm per square, ohm per cut). The budget is held at
 # the high-resistance corner, and typical is what the resistance extraction uses.
 SHEETS = {"high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103,
@@ -23,6 +25,8 @@ CUT_LIMIT = {"Contact": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
 DROP_HALF = 0.3
 MAX_HALF = 0.6
 BUDGET_MV = 10.0
+# A wire drawn exactly to its limit may read a rounding above it
+LIMIT_MARGIN = 1 + 1e-9
 
 NAMES = {"vss": "CS source to vss pin", "vdd": "dummy node to vdd pin", "ref": "XMREF source to the bus",
          "dp": "line drain to dp pin", "dn": "line drain to dn pin"}
@@ -88,33 +92,73 @@ def loading(element, per_half):
 
 
 def segments(bus, taps):
-    """The bus between the taps and the pin as wire elements, each carrying the taps to its left."""
-    pin = bus["pin"]
-    if any(tap > pin for tap in taps):
-        raise PathError("a tap lies beyond the pin")
-    edges = {pin, *taps}
-    edges.update(x for _, _, x1, x2 in bus["layers"] for x in (x1, x2) if min(taps) < x < pin)
-    edges = sorted(edges)
+    """The bus between its nodes (taps, pin, layer ends, loop end) as wire elements with their end points."""
+    nodes = {bus["pin"], *taps}
+    if "loop" in bus:
+        nodes.add(bus["loop"]["at"])
+    low, high = min(nodes), max(nodes)
+    nodes.update(x for _, _, x1, x2 in bus["layers"] for x in (x1, x2) if low < x < high)
+    nodes = sorted(nodes)
     pieces = []
-    for left, right in zip(edges, edges[1:]):
+    for left, right in zip(nodes, nodes[1:]):
         wires = [(metal, width, right - left) for metal, width, x1, x2 in bus["layers"] if x1 <= left and x2 >= right]
         if not wires:
             raise PathError(f"the bus is open from {left:.2f} to {right:.2f} um")
-        halves = sum(tap <= left for tap in taps)
-        pieces.append({"name": f"bus {left:.1f} to {right:.1f} um", "wires": wires, "halves": halves, "from": left})
-    return pieces
+        pieces.append({"name": f"bus {left:.1f} to {right:.1f} um", "wires": wires, "from": left, "to": right})
+    return nodes, pieces
 
 
-def path(data, net, tap):
-    """Every element from one tap to its net's pin."""
-    taps = data["taps"][net]
-    pieces = segments(data["buses"][net], taps)
-    return data["tap_elements"][net] + [piece for piece in pieces if piece["from"] >= tap - 1e-9]
+def solve(bus, taps, per_half, corner="high"):
+    """Node voltages (mV above the pin) and each bus piece's current (mA), with every tap drawing per_half.
+
+    The bus is a chain of pieces from node to node. A loop, where there is one, is a second
+    path from one of its nodes back to the pin.
+    """
+    nodes, pieces = segments(bus, taps)
+    index = {x: number for number, x in enumerate(nodes)}
+    size = len(nodes)
+    matrix = np.zeros((size, size))
+    injected = np.zeros(size)
+    links = [(index[piece["from"]], index[piece["to"]], 1 / resistance(piece, corner)) for piece in pieces]
+    if "loop" in bus:
+        loop = sum(resistance(element, corner) for element in bus["loop"]["elements"])
+        links.append((index[bus["loop"]["at"]], index[bus["pin"]], 1 / loop))
+    for first, second, conductance_value in links:
+        matrix[first, first] += conductance_value
+        matrix[second, second] += conductance_value
+        matrix[first, second] -= conductance_value
+        matrix[second, first] -= conductance_value
+    for tap in taps:
+        injected[index[tap]] += per_half
+
+    # Hold the pin at zero and solve the rest
+    keep = [number for number in range(size) if number != index[bus["pin"]]]
+    voltages = np.zeros(size)
+    if keep:
+        voltages[keep] = np.linalg.solve(matrix[np.ix_(keep, keep)], injected[keep])
+    for piece, (first, second, conductance_value) in zip(pieces, links):
+        piece["current_mA"] = abs(voltages[first] - voltages[second]) * conductance_value
+    loop_current = abs(voltages[links[-1][0]]) * links[-1][2] if "loop" in bus else 0.0
+    return {x: voltages[index[x]] for x in nodes}, pieces, loop_current
 
 
 def drop(elements, per_half, corner="high"):
-    """The drop along a path (mV)."""
+    """The drop along a series of elements (mV)."""
     return sum(resistance(element, corner) * current(element, per_half) for element in elements)
+
+
+def tap_drop(data, net, tap, per_half, corner="high"):
+    """From one tap, through its own elements and the solved bus, to its net's pin (mV)."""
+    voltages, _, _ = solve(data["buses"][net], data["taps"][net], per_half, corner)
+    return drop(data["tap_elements"][net], per_half, corner) + voltages[tap]
+
+
+def bus_elements(data, net, per_half):
+    """The bus pieces and the loop's elements, each with the current it carries."""
+    bus = data["buses"][net]
+    _, pieces, loop_current = solve(bus, data["taps"][net], per_half)
+    loop = [dict(element, current_mA=loop_current) for element in bus.get("loop", {}).get("elements", [])]
+    return pieces + loop
 
 
 def load(file):
@@ -135,11 +179,10 @@ def summary(data):
     """Per net: worst drop (mV), its tap, worst loading and the element that sets it."""
     rows = {}
     for net, taps in data["taps"].items():
-        drops = [(drop(path(data, net, tap), DROP_HALF), tap) for tap in taps]
-        worst, where = max(drops)
-        elements = data["tap_elements"][net] + segments(data["buses"][net], taps)
+        worst, where = max((tap_drop(data, net, tap, DROP_HALF), tap) for tap in taps)
+        elements = data["tap_elements"][net] + bus_elements(data, net, MAX_HALF)
         ratio, element = max((loading(element, MAX_HALF), element["name"]) for element in elements)
-        typical = max(drop(path(data, net, tap), 1.0, "typical") for tap in taps)
+        typical = max(tap_drop(data, net, tap, 1.0, "typical") for tap in taps)
         rows[net] = {"drop_mv": worst, "tap": where, "loading": ratio, "element": element, "typical_mv_per_ma": typical}
     return rows
 
@@ -179,8 +222,15 @@ def write(data, note):
         tap = rows[net]["tap"]
         title = NAMES[net][0].upper() + NAMES[net][1:]
         lines += [f"{title}, from the tap at x = {tap:.1f} um, {DROP_HALF} mA per unit half:", ""]
+        body = [describe(element, DROP_HALF) for element in data["tap_elements"][net]]
+        bus = tap_drop(data, net, tap, DROP_HALF) - drop(data["tap_elements"][net], DROP_HALF)
+        body.append(["bus to the pin", "", "", "", "", f"{bus:.3f}"])
         lines += table(["Element", "Current (mA)", "Width (um) or cuts", "Length (um)", "Resistance (ohm)",
-                        "Drop (mV)"], [describe(element, DROP_HALF) for element in path(data, net, tap)]) + [""]
+                        "Drop (mV)"], body) + [""]
+        lines += [f"The {net} bus at {MAX_HALF} mA per unit half:", ""]
+        body = [[element["name"], f"{element['current_mA']:.2f}", f"{100 * loading(element, MAX_HALF):.0f} %"]
+                for element in bus_elements(data, net, MAX_HALF)]
+        lines += table(["Element", "Current (mA)", "Loading"], body) + [""]
     return "\n".join(lines)
 
 
@@ -200,8 +250,8 @@ def main():
         print(f"drops: {NAMES.get(net, net)}, {row['drop_mv']:.2f} mV worst at x = {row['tap']:.1f} um, "
               f"{row['typical_mv_per_ma']:.2f} mV/mA at typical, "
               f"{100 * row['loading']:.0f} % of the current limit in {row['element']}"
-              + (" OVER BUDGET" if over else "") + (" OVER LIMIT" if row["loading"] > 1 else ""))
-        failed |= over or row["loading"] > 1
+              + (" OVER BUDGET" if over else "") + (" OVER LIMIT" if row["loading"] > LIMIT_MARGIN else ""))
+        failed |= over or row["loading"] > LIMIT_MARGIN
     if arguments.out:
         Path(arguments.out).write_text(write(data, arguments.note))
         print(f"drops: wrote {arguments.out}")

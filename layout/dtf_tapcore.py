@@ -406,7 +406,11 @@ def unit_row(top, x0, y0):
 # Supply bus under the row. Everything below the row sits SHIFT lower to make room for it.
 SHIFT = 5.6
 BUS_Y = (-4.8, -0.4)
-BUS_RIGHT = 121.6
+BUS_RIGHT = 126.0
+# TopMetal1 loop from the pin over the row to the bus's left end (x or y spans)
+LOOP_LEFT = (-9.6, -7.0)
+LOOP_RIGHT = (123.4, 126.0)
+LOOP_TOP = (28.4, 31.0)
 # The gate resistors' Metal3 risers cross the bus through a gap in its Metal3.
 BUS_GAP = (39.8, 42.7)
 TAP_HALF_WIDTH = 0.95
@@ -572,29 +576,67 @@ def plate_via(cell, x, y):
 
 # Supply bus and rail
 
+def top_via_array(cell, x1, y1, x2, y2):
+    """TopVia1 cuts at 0.84 um pitch, 0.45 um inside a TopMetal1 rectangle; returns the count."""
+    columns = int((x2 - x1 - 0.9 - 0.42) / 0.84) + 1
+    rows = int((y2 - y1 - 0.9 - 0.42) / 0.84) + 1
+    for column_index in range(columns):
+        for row in range(rows):
+            x = (x1 + x2) / 2 + (column_index - (columns - 1) / 2) * 0.84
+            y = (y1 + y2) / 2 + (row - (rows - 1) / 2) * 0.84
+            box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    return columns * rows
+
+
 def vss_bus(top):
-    """Metal1 to Metal5 under the row, tied to each transconductor's sources by its own via array."""
+    """Metal1 to Metal5 under the row, tied to each transconductor's sources by its own via array.
+
+    The pin is at the bus's right end, and a TopMetal1 loop over the row feeds its left end too.
+    """
     low, high = BUS_Y
     x_stack = X_VDD - 0.6
     extents = {"Metal1": [(0.0, BUS_RIGHT)], "Metal2": [(0.0, BUS_RIGHT)],
                "Metal3": [(0.0, BUS_GAP[0]), (BUS_GAP[1], BUS_RIGHT)],
-               "Metal4": [(0.0, x_stack)], "Metal5": [(0.0, x_stack)]}
+               "Metal4": [(LOOP_LEFT[0], x_stack), (X_VDD + 0.6, BUS_RIGHT)],
+               "Metal5": [(LOOP_LEFT[0], BUS_RIGHT)]}
     box(top, "Metal1", 0.0, low, BUS_RIGHT, 0.2)
     for metal, pieces in extents.items():
         for x1, x2 in pieces:
             box(top, metal, x1, low, x2, high)
     widths = {metal: high - low for metal in extents}
     widths["Metal1"] = 0.2 - low
-    paths["buses"]["vss"] = {"pin": BUS_RIGHT - 0.4,
-                             "layers": [[metal, widths[metal], x1, x2] for metal, pieces in extents.items()
-                                        for x1, x2 in pieces]}
 
-    # via arrays at each transconductor, and at the pin end
+    # via arrays at each transconductor, along the right end, and at both ends of the loop
     for x in paths["taps"]["vss"]:
         counts = cut_array(top, x - TAP_HALF_WIDTH, low, x + TAP_HALF_WIDTH, high, ["Via1", "Via2", "Via3", "Via4"])
     beyond = max(paths["taps"]["vss"]) + TAP_HALF_WIDTH + 0.5
     cut_array(top, beyond, low, x_stack - 0.2, high, ["Via1", "Via2", "Via3", "Via4"])
-    cut_array(top, x_stack + 0.2, low, BUS_RIGHT, high, ["Via1", "Via2"])
+    cut_array(top, x_stack + 0.2, low, X_VDD + 0.4, high, ["Via1", "Via2"])
+    right_cuts = cut_array(top, X_VDD + 0.8, low, LOOP_RIGHT[0] - 0.2, high, ["Via1", "Via2", "Via3", "Via4"])
+    left_cuts = cut_array(top, LOOP_LEFT[0], low, LOOP_LEFT[1], high, ["Via4"])
+
+    # TopMetal1 loop
+    box(top, "TopMetal1", LOOP_LEFT[0], low, LOOP_LEFT[1], LOOP_TOP[1])
+    box(top, "TopMetal1", LOOP_LEFT[0], LOOP_TOP[0], LOOP_RIGHT[1], LOOP_TOP[1])
+    box(top, "TopMetal1", LOOP_RIGHT[0], low, LOOP_RIGHT[1], LOOP_TOP[1])
+    left_top = top_via_array(top, LOOP_LEFT[0], low, LOOP_LEFT[1], high)
+    right_top = top_via_array(top, LOOP_RIGHT[0], low, LOOP_RIGHT[1], high)
+    width = LOOP_LEFT[1] - LOOP_LEFT[0]
+    left, right, bus_middle = sum(LOOP_LEFT) / 2, sum(LOOP_RIGHT) / 2, (low + high) / 2
+    rise = sum(LOOP_TOP) / 2 - bus_middle
+    paths["buses"]["vss"] = {
+        "pin": right,
+        "layers": [[metal, widths[metal], x1, x2] for metal, pieces in extents.items() for x1, x2 in pieces],
+        "loop": {"at": left, "elements": [
+            cut_record("loop Via4, left", 0, "Via4", left_cuts),
+            cut_record("loop TopVia1, left", 0, "TopVia1", left_top),
+            wire_record("loop, left side", 0, ("TopMetal1", width, rise)),
+            wire_record("loop, over the row", 0, ("TopMetal1", LOOP_TOP[1] - LOOP_TOP[0], right - left)),
+            wire_record("loop, right side", 0, ("TopMetal1", width, rise)),
+            cut_record("loop TopVia1, right", 0, "TopVia1", right_top),
+            cut_record("loop Via4 to the pin", 0, "Via4", right_cuts),
+            cut_record("loop Via3 to the pin", 0, "Via3", right_cuts)]}}
+
     riser = 0.39 - (low + high) / 2
     paths["tap_elements"]["vss"] = [
         cut_record("source contacts", 1, "Contact", paths["unit"]["cs_contacts"]),

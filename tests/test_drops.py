@@ -48,11 +48,11 @@ def test_loading_splits_by_conductance():
     assert drops.loading({"name": "c", "cuts": ["Via2", 1], "halves": 1}, 0.6) == pytest.approx(1.5)
 
 
-def test_bus_segments_carry_the_taps_to_their_left():
+def test_bus_pieces_carry_the_taps_to_their_left():
     data = drops.load(CASES / "two_taps.json")
-    pieces = drops.segments(data["buses"]["vss"], data["taps"]["vss"])
-    assert [(piece["from"], piece["halves"], len(piece["wires"])) for piece in pieces] == [
-        (10.0, 1, 2), (20.0, 1, 1), (25.0, 1, 2), (30.0, 2, 2)]
+    _, pieces, _ = drops.solve(data["buses"]["vss"], data["taps"]["vss"], 0.3)
+    assert [(piece["from"], len(piece["wires"])) for piece in pieces] == [(10.0, 2), (20.0, 1), (25.0, 2), (30.0, 2)]
+    assert [piece["current_mA"] for piece in pieces] == pytest.approx([0.3, 0.3, 0.3, 0.6])
 
 
 def test_drop_of_a_known_path():
@@ -60,13 +60,26 @@ def test_drop_of_a_known_path():
     # layers (0.5 ohm), 5 um of one (0.5 ohm) and 5 um of two (0.25 ohm) at 0.3 mA, and
     # 20 um of two (1 ohm) at 0.6 mA.
     data = drops.load(CASES / "two_taps.json")
-    far = drops.drop(drops.path(data, "vss", 10.0), 0.3)
-    near = drops.drop(drops.path(data, "vss", 30.0), 0.3)
+    far = drops.tap_drop(data, "vss", 10.0, 0.3)
+    near = drops.tap_drop(data, "vss", 30.0, 0.3)
     assert far == pytest.approx(0.3 * (5 + 1 + 0.5 + 0.5 + 0.25) + 0.6 * 1.0, rel=1e-3)
     assert near == pytest.approx(0.3 * 6 + 0.6 * 1.0, rel=1e-3)
     rows = drops.summary(data)
     assert rows["vss"]["tap"] == 10.0
     assert rows["vss"]["drop_mv"] == pytest.approx(far)
+
+
+def test_loop_feeds_the_far_end():
+    # A 1 ohm bus from 0 to 100 um with its pin at 100 um and a 1 ohm loop from 0 um back to
+    # the pin: a tap at 50 um sees 0.5 ohm in parallel with 1.5 ohm.
+    bus = {"pin": 100.0, "layers": [["Metal2", 10.3, 0.0, 100.0]],
+           "loop": {"at": 0.0, "elements": [{"name": "loop", "wires": [["Metal2", 10.3, 100.0]]}]}}
+    voltages, pieces, loop_current = drops.solve(bus, [50.0], 1.0)
+    assert voltages[50.0] == pytest.approx(0.375)
+    assert loop_current == pytest.approx(0.25)
+    assert max(piece["current_mA"] for piece in pieces) == pytest.approx(0.75)
+    del bus["loop"]
+    assert drops.solve(bus, [50.0], 1.0)[0][50.0] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("order", [[10.0, 30.0], [30.0, 10.0]])
@@ -76,14 +89,14 @@ def test_worst_tap_either_order(order):
     assert drops.summary(data)["vss"]["tap"] == 10.0
 
 
-def test_open_bus_and_tap_beyond_pin_fail():
+def test_open_bus_fails():
     data = drops.load(CASES / "two_taps.json")
     data["buses"]["vss"]["layers"] = [["Metal2", 1.0, 0.0, 20.0], ["Metal2", 1.0, 25.0, 50.0]]
     with pytest.raises(drops.PathError, match="open"):
         drops.summary(data)
     data = drops.load(CASES / "two_taps.json")
     data["taps"]["vss"] = [10.0, 60.0]
-    with pytest.raises(drops.PathError, match="beyond"):
+    with pytest.raises(drops.PathError, match="open"):
         drops.summary(data)
 
 
