@@ -191,6 +191,13 @@ Via pads too close in the dummy columns
    Three 0.26 um via columns 0.45 um apart left 0.19 um notches on Metal2 to Metal4 (M2.b to
    M4.b). One pad now covers all three columns.
 
+XMREF returned through a thin wire
+   XMREF's first return to the centroid, a single Via1, a 0.3 um Metal2 rail and a 0.3 um
+   Metal3 riser, dropped 3.3 mV at its current at the high corner, which put its source
+   2 mV above the mean transconductor source and would raise every copied current by about
+   2 %. Two Via1 cuts, a 1 um rail outside the tail, four Via2 cuts and a 0.8 um riser bring
+   it to 1.65 mV, within 0.5 mV of the mean source.
+
 Overlapping via arrays at the bus's right end
    The array that stitches the bus beside the pin and the array under the loop's Via4 landing
    overlapped, which put cuts closer than 0.22 um (V3.b, V4.b). One array now covers the

@@ -62,9 +62,11 @@ currents:
   0.6 um Metal4 strap up to the rail and a Via4 array there. A Metal4 stub of the same
   width under dp mirrors the strap's crossing under dn.
 * Every line cascode drain reaches its Metal5 rail with two cuts a level.
-* XMREF's source does not touch the tail's substrate tie. A Metal2 rail and a Metal3 riser
-  take it to the bus at x = 52 um, 2 um from the centroid of the transconductors that it
-  copies (the row's centre), so XMREF sees the same ground as the average transconductor.
+* XMREF's source does not touch the tail's substrate tie. Two cuts, a Metal2 rail (1 um
+  wide once it leaves the tail) and a 0.8 um Metal3 riser take it to the bus at x = 52 um,
+  2 um from the centroid of the transconductors that it copies (the row's centre). Its own
+  path is drawn to drop about as much at its current as a transconductor's tap, so its
+  source sits within 0.5 mV of the mean transconductor source (below the table).
 * vcas carries no DC current (cascode gates and the drivers' pull-ups only) and keeps its
   Metal1 rail. The tail's own currents (up to about 0.1 mA) return through the tail's ties.
 

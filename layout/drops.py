@@ -91,9 +91,9 @@ def loading(element, per_half):
                for (metal, width, _), share in zip(wires, conductances))
 
 
-def segments(bus, taps):
-    """The bus between its nodes (taps, pin, layer ends, loop end) as wire elements with their end points."""
-    nodes = {bus["pin"], *taps}
+def segments(bus, taps, probes=()):
+    """The bus between its nodes (taps, probes, pin, layer ends, loop end) as wire elements with their end points."""
+    nodes = {bus["pin"], *taps, *probes}
     if "loop" in bus:
         nodes.add(bus["loop"]["at"])
     low, high = min(nodes), max(nodes)
@@ -108,13 +108,13 @@ def segments(bus, taps):
     return nodes, pieces
 
 
-def solve(bus, taps, per_half, corner="high"):
+def solve(bus, taps, per_half, corner="high", probes=()):
     """Node voltages (mV above the pin) and each bus piece's current (mA), with every tap drawing per_half.
 
     The bus is a chain of pieces from node to node. A loop, where there is one, is a second
     path from one of its nodes back to the pin.
     """
-    nodes, pieces = segments(bus, taps)
+    nodes, pieces = segments(bus, taps, probes)
     index = {x: number for number, x in enumerate(nodes)}
     size = len(nodes)
     matrix = np.zeros((size, size))
@@ -187,6 +187,15 @@ def summary(data):
     return rows
 
 
+def reference_offset(data):
+    """XMREF's source and the mean transconductor source above the vss pin (mV)."""
+    landing = data["buses"]["ref"]["pin"]
+    voltages, _, _ = solve(data["buses"]["vss"], data["taps"]["vss"], DROP_HALF, probes=[landing])
+    taps = data["taps"]["vss"]
+    mean = sum(tap_drop(data, "vss", tap, DROP_HALF) for tap in taps) / len(taps)
+    return voltages[landing] + drop(data["tap_elements"]["ref"], DROP_HALF), mean
+
+
 def describe(element, per_half):
     """Table cells: name, current, wire widths or cuts, lengths, resistance, drop."""
     amps = current(element, per_half)
@@ -218,6 +227,11 @@ def write(data, note):
              f"{100 * row['loading']:.0f} %", row["element"]]
             for net, row in rows.items()]
     lines += table(header, body) + [""]
+    if "ref" in data["taps"] and "vss" in data["taps"]:
+        reference, mean = reference_offset(data)
+        lines += [f"XMREF's source sits {reference:.2f} mV above the vss pin (its own path and the bus where it "
+                  f"lands), against {mean:.2f} mV for the mean transconductor source, both at {DROP_HALF} mA "
+                  "per unit half.", ""]
     for net in BUDGETED:
         tap = rows[net]["tap"]
         title = NAMES[net][0].upper() + NAMES[net][1:]

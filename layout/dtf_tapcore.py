@@ -476,6 +476,11 @@ def band(cell, channel, y_top, devices, below, above, tie):
         for strip, net in zip(device.strips, nets):
             if net == tie_net:
                 vwire(cell, "Metal1", strip, tie_middle, active_bottom, 0.16)
+            elif net == "centroid":
+                # two cuts, the second below the rail, clear of the rail above
+                vwire(cell, "Metal1", strip, rails[net] - 0.15, active_bottom, 0.16)
+                column(cell, strip, rails[net] - 0.41, 2, "Metal1", "Metal2")
+                right[net] = strip + 0.15
             elif net in rails:
                 vwire(cell, "Metal1", strip, rails[net] - 0.15, active_bottom, 0.16)
                 via(cell, strip, rails[net], "Metal1", "Metal2", vertical=True)
@@ -490,8 +495,11 @@ def band(cell, channel, y_top, devices, below, above, tie):
     # rails out to the channel
     for net, y in rails.items():
         if net == "centroid":
-            hwire(cell, "Metal2", right[net] - 0.3, X_CENTROID + 0.15, y, 0.3)
-            paths["centroid"] = {"y": y, "x": right[net] - 0.15, "stub": active_bottom - y + 0.15}
+            # Widen the return below its rail once it leaves the band.
+            wide = right[net] + 1.0
+            hwire(cell, "Metal2", right[net] - 0.3, wide + 0.5, y, 0.3)
+            box(cell, "Metal2", wide, y - 0.85, X_CENTROID + 0.6, y + 0.15)
+            paths["centroid"] = {"y": y, "x": right[net] - 0.15, "wide": wide, "stub": active_bottom - y + 0.15}
             continue
         hwire(cell, "Metal2", CHANNEL[net] - 0.15, right[net], y, 0.3)
         channel.tap(net, y)
@@ -707,8 +715,10 @@ def build():
 
     # Return the reference device to the bus at the transconductors' centroid.
     centroid = paths["centroid"]
-    vwire(top, "Metal3", X_CENTROID, centroid["y"] - 0.15, BUS_Y[0] + 0.3, 0.3)
-    column(top, X_CENTROID, centroid["y"], 2, "Metal2", "Metal3")
+    landing = (X_CENTROID - 0.6, centroid["y"] - 0.85, X_CENTROID + 0.6, centroid["y"] + 0.15)
+    box(top, "Metal3", *landing)
+    landing_cuts = cut_array(top, *landing, ["Via2"])
+    vwire(top, "Metal3", X_CENTROID, centroid["y"], BUS_Y[0] + 0.3, 0.8)
     paths["buses"]["ref"] = {"pin": X_CENTROID, "layers": []}
     paths["taps"]["ref"] = [X_CENTROID]
     # XMREF copies a transconductor half at 1.85 um of its 10 um
@@ -716,10 +726,11 @@ def build():
     paths["tap_elements"]["ref"] = [
         cut_record("source contacts", share, "Contact", centroid["contacts"]),
         wire_record("source strip", share, ("Metal1", 0.16, centroid["stub"])),
-        cut_record("Via1", share, "Via1", 1),
-        wire_record("return rail", share, ("Metal2", 0.3, X_CENTROID - centroid["x"])),
-        cut_record("Via2 column", share, "Via2", 2),
-        wire_record("riser to the bus", share, ("Metal3", 0.3, BUS_Y[0] + 0.3 - centroid["y"])),
+        cut_record("Via1 column", share, "Via1", 2),
+        wire_record("return rail in the band", share, ("Metal2", 0.3, centroid["wide"] - centroid["x"])),
+        wire_record("return rail", share, ("Metal2", 1.0, X_CENTROID - centroid["wide"])),
+        cut_record("Via2 array", share, "Via2", landing_cuts),
+        wire_record("riser to the bus", share, ("Metal3", 0.8, BUS_Y[0] + 0.3 - centroid["y"])),
     ]
 
     # gate bias resistors from the reference to each half's gate rail

@@ -125,3 +125,16 @@ def test_command_flags_a_path_over_its_limit(tmp_path):
     shutil.copy(CASES / "truncated.json", tmp_path / "bad.json")
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "bad.json")], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def test_reference_offset_against_the_mean_source():
+    # Taps at 50 and 100 um on a 0.01 ohm/um bus with its pin at 100 um, 5 ohm of cuts each,
+    # and XMREF drawing half a unit's current through 1 ohm to the bus at 75 um.
+    data = {"taps": {"vss": [50.0, 100.0], "ref": [75.0]},
+            "buses": {"vss": {"pin": 100.0, "layers": [["Metal2", 10.3, 0.0, 100.0]]},
+                      "ref": {"pin": 75.0, "layers": []}},
+            "tap_elements": {"vss": [{"name": "cuts", "cuts": ["Via1", 4], "halves": 1}],
+                             "ref": [{"name": "return", "wires": [["Metal2", 1.03, 10.0]], "halves": 0.5}]}}
+    reference, mean = drops.reference_offset(data)
+    assert reference == pytest.approx(0.075 + 0.15)
+    assert mean == pytest.approx((1.5 + 0.15 + 1.5) / 2)
