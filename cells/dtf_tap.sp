@@ -20,7 +20,7 @@ XU7 gp gn dp dn vdd b2 vcas vdd vss dtf_unit
 XEND2 vss vss vdd vdd vdd vss vcas vdd vss dtf_unit
 
 * Wire loads from the extraction of the drawn dtf_tapcore in the run
-* signoff run signoff/dtf_tapcore.toml of commit 28aa27a: each net's wiring
+* signoff run signoff/dtf_tapcore.toml of commit 35e96cd: each net's wiring
 * capacitance with the p and n halves averaged, and the couplings between the
 * halves kept as loads of their own because a differential signal sees them twice.
 * gate nodes, rails and bias resistor taps
@@ -43,9 +43,9 @@ XCBP linep vss cparasitic c=8.3f
 XCBN linen vss cparasitic c=8.3f
 
 * steering rails
-XCWB0 b0 vss cparasitic c=30.1f
-XCWB1 b1 vss cparasitic c=48.6f
-XCWB2 b2 vss cparasitic c=54.7f
-XCWVC vcas vss cparasitic c=75.7f
+XCWB0 b0 vss cparasitic c=30.3f
+XCWB1 b1 vss cparasitic c=48.8f
+XCWB2 b2 vss cparasitic c=55.0f
+XCWVC vcas vss cparasitic c=75.8f
 
 .ends dtf_tap

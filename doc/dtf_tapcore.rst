@@ -144,7 +144,7 @@ leave unnamed wherever units are interchangeable. The headroom bench reads them.
 Results
 -------
 
-The figures are from ``signoff run signoff/dtf_tapcore.toml -j 2`` of commit 28aa27a, on
+The figures are from ``signoff run signoff/dtf_tapcore.toml -j 2`` of commit 35e96cd, on
 the extracted netlist (capacitance only).
 
 ======================================================= ========= ======= =========
@@ -154,20 +154,22 @@ Figure                                                   tt        slow    fast_
 Group delay change, code 1 to 7, 1 to 5 GHz (ps)         0.186     0.172   0.199
 ======================================================= ========= ======= =========
 
-DRC has no errors and LVS matches uniquely. The core measures 127.0 um by 68.85 um
-(8744 um2) and carries 642 fF of wiring capacitance. The wiring on each line port is:
+DRC has no errors and LVS matches uniquely. The core measures 135.6 um by 72.8 um
+(9872 um2, 7976 um2 before the supply paths) and carries 645 fF of wiring capacitance
+(566 fF before). The wiring on each line port is:
 
 ======== ============================================================
 Net      Wiring capacitance
 ======== ============================================================
-linep    12.0 fF, 8.4 fF of it to vss (the capacitor's bottom plate and the bus)
+linep    12.2 fF, 8.6 fF of it to vss (the capacitor's bottom plate and the bus)
 dp       27.3 fF, 4.2 fF of it to dn
 gp       28.9 fF, 6.4 fF of it to gn
 ======== ============================================================
 
-The supply paths added 0.7 fF on linep, 6.2 fF on dp and 3.6 fF on gp against the
+The supply paths added 0.9 fF on linep, 6.2 fF on dp and 3.7 fF on gp against the
 earlier drawing (11.3, 21.1 and 25.3 fF), most of it from the widened drain rails and the
-longer coupling-capacitor tabs. The n half is within 1.7 fF of the p half on every line net (dn 27.1 fF, gn 27.2 fF, linen 11.6 fF).
+longer coupling-capacitor tabs. The n half is within 1.8 fF of the p half on every line
+net (dn 27.1 fF, gn 27.2 fF, linen 11.6 fF).
 
 In the filter the extracted core is tap 1. Before the supply paths were drawn (commit
 f16d9ca), the predict bench of ``signoff/dtf5.toml`` read it at tt as 143.8 fF at the input and 80.5 fF at the output of each half, which the
@@ -178,7 +180,11 @@ load removed, the schematic core presents 122.2 fF at the input and the extracte
 109.5 fF. The extraction writes each two-finger transconductor as two single-finger
 devices, and at the operating point the kit's model gives the pair 2.6 fF of intrinsic gate
 capacitance against 4.0 fF for the two-finger device. The predict bench has not been rerun
-on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run above.
+on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run above. With them, the delay
+bench of ``signoff/dtf5.toml`` (``signoff sim signoff/dtf5.toml delay --corner
+tt,slow_cold -j 2``, on the layout of commit 28aa27a, whose line nets match the present
+drawing's within 0.15 fF) gives adjacent spacings of 49.65 to 50.34 ps at tt and 51.74 to
+52.83 ps at slow_cold, a spread of 0.69 and 1.09 ps (0.71 and 1.12 ps before).
 
 The layout fault ``tests/faults/core_drain_crossed.patch`` puts the p half's line cascode
 drain columns on the dn rail, and LVS catches it (the same run).
@@ -195,28 +201,29 @@ netlist and prints each transconductor's drain and highest source piece against 
 and each dummy drain's drop below the vdd pin. Magic writes the same resistances at every
 corner, the kit's typical figures, so the drops follow the corner's current only.
 
-The figures below are from ``signoff sim benches/tapcore_rc.toml core_dc --corner
-tt,slow_cold,fast_hot -j 2`` and the same command for the core bench, on the layout of
-commit 28aa27a. The current per unit half is the dp port's current over seven.
+The figures below are from ``make tapcore-rc`` (``signoff sim benches/tapcore_rc.toml core
+core_dc --corner tt,slow_cold,fast_hot -j 2``) on commit 35e96cd, on the netlist extracted
+with resistance. The current per unit half is the dp port's current over seven.
 
 ================================================ ========= =========== ===========
 Figure                                           tt        slow_cold   fast_hot
 ================================================ ========= =========== ===========
-Current per unit half, trim 0.6 V (mA)           0.255     0.190       0.340
-Least CS drain, trim 0.6 V (V)                   0.3656    0.3413      0.3725
-Highest CS source above the vss pin (mV)         1.58      1.18        2.11
-Largest dummy drain drop below vdd, code 0 (mV)  3.37      2.52        4.50
-Current per unit half, trim 1.0 V (mA)           0.466     0.339       0.585
-Least CS drain, trim 1.0 V (V)                   0.2866    0.2778      0.2892
-Highest CS source above the vss pin (mV)         2.87      2.08        3.61
-Largest dummy drain drop below vdd, code 0 (mV)  6.17      4.46        7.75
-Group delay change, code 1 to 7 (ps)             0.167     0.148       0.185
+Current per unit half, trim 0.6 V (mA)           0.253     0.189       0.337
+Least CS drain, trim 0.6 V (V)                   0.3666    0.3421      0.3739
+Highest CS source above the vss pin (mV)         1.65      1.23        2.20
+Largest dummy drain drop below vdd, code 0 (mV)  3.34      2.50        4.46
+Current per unit half, trim 1.0 V (mA)           0.461     0.334       0.578
+Least CS drain, trim 1.0 V (V)                   0.2884    0.2791      0.2915
+Highest CS source above the vss pin (mV)         2.99      2.17        3.75
+Largest dummy drain drop below vdd, code 0 (mV)  6.09      4.41        7.66
+Group delay change, code 1 to 7 (ps)             0.174     0.155       0.192
 ================================================ ========= =========== ===========
 
-Per milliampere of unit-half current the extraction gives 6.2 mV on the vss path and
-13.2 mV on the dummy path, against 6.6 and 12.3 mV/mA computed from the geometry at the
-same typical resistances, so the computed dummy drop is about 7 % low and the source drop
-about 6 % high. Scaled by 1.07, the dummy path's 5.4 mV at the high corner and 0.3 mA stays
-under 6 mV. The source rise falls from unit 1 to unit 7 by about 0.4 mV at trim 0.6 V, and
-the CS drains of all fourteen halves agree within 0.3 mV at tt. The least CS drain at the
-top of the trim range (0.29 V) is the core alone at that current, not a wiring drop.
+Per milliampere of unit-half current the extraction gives 6.5 mV on the vss path and
+13.2 mV on the dummy path, against 6.2 and 12.3 mV/mA computed from the geometry at the
+same typical resistances, so the computed drops are 5 % and 7 % low. Scaled by these
+factors, the high-corner drops at 0.3 mA per unit half are about 2.7 mV for the sources and
+5.8 mV for the dummy drains, within the 10 mV budget. The source rise falls from unit 1 to
+unit 7 by about 0.3 mV at trim 0.6 V, and the CS drains of all fourteen halves agree within
+0.3 mV at tt. The least CS drain at the top of the trim range (0.29 V) is the core alone at
+that current, not a wiring drop.
