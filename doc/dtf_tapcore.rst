@@ -171,20 +171,33 @@ earlier drawing (11.3, 21.1 and 25.3 fF), most of it from the widened drain rail
 longer coupling-capacitor tabs. The n half is within 1.8 fF of the p half on every line
 net (dn 27.1 fF, gn 27.2 fF, linen 11.6 fF).
 
-In the filter the extracted core is tap 1. Before the supply paths were drawn (commit
-f16d9ca), the predict bench of ``signoff/dtf5.toml`` read it at tt as 143.8 fF at the input and 80.5 fF at the output of each half, which the
-lines were sized for (about 150 fF and 70 fF plus 10 fF of wire). Taps 2 to 5 carry these
-wire loads as estimates, and then present 157.7 fF and 80.9 fF in the same tap deck. The
-extra input capacitance of the schematic copy comes from its transistors: with every wire
-load removed, the schematic core presents 122.2 fF at the input and the extracted one
-109.5 fF. The extraction writes each two-finger transconductor as two single-finger
-devices, and at the operating point the kit's model gives the pair 2.6 fF of intrinsic gate
-capacitance against 4.0 fF for the two-finger device. The predict bench has not been rerun
-on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run above. With them, the delay
-bench of ``signoff/dtf5.toml`` (``signoff sim signoff/dtf5.toml delay --corner
-tt,slow_cold -j 2``, on the layout of commit 28aa27a, whose line nets match the present
-drawing's within 0.15 fF) gives adjacent spacings of 49.65 to 50.34 ps at tt and 51.74 to
-52.83 ps at slow_cold, a spread of 0.69 and 1.09 ps (0.71 and 1.12 ps before).
+In the filter the extracted core is tap 1. Before the supply paths were drawn (commit f16d9ca),
+the predict bench of ``signoff/dtf5.toml`` read it at tt as 143.8 fF at the input and 80.5 fF
+at the output of each half, which the lines were sized for (about 150 fF and 70 fF plus 10 fF
+of wire). Taps 2 to 5 carry these wire loads as estimates, and then present 157.7 fF and 80.9
+fF in the same tap deck. The extra input capacitance of the schematic copy comes from its
+transistors: with every wire load removed, the schematic core presents 122.2 fF at the input
+and the extracted one 109.5 fF. The extraction writes each two-finger transconductor as two
+single-finger devices, and at the operating point the kit's model gives the pair 2.6 fF of
+intrinsic gate capacitance against 4.0 fF for the two-finger device. The predict bench has not
+been rerun on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run
+above. With them, the delay bench of ``signoff/dtf5.toml`` (``signoff sim signoff/dtf5.toml
+delay --corner tt,slow_cold -j 2``, on the layout of commit 28aa27a, whose line nets match the
+present drawing's within 0.15 fF) gives adjacent spacings of 49.65 to 50.34 ps at tt and 51.74
+to 52.83 ps at slow_cold, a spread of 0.69 and 1.09 ps (0.71 and 1.12 ps before).
+
+The headroom bench now reads the CS drain of all fourteen halves of the extracted tap 1 and
+fails if any is missing. ``signoff sim signoff/dtf5.toml headroom --corner tt -j 2`` (layout
+of commit 28aa27a) and ``--corner slow_cold,fast_hot`` (commit abdc398) give:
+
+========================================== ======== ========== ========= ====================
+Figure                                     tt       slow_cold  fast_hot  fast_hot at 1.14 V
+========================================== ======== ========== ========= ====================
+Least CS drain, settled trims (V)          0.3523   0.3353     0.3939    0.3507
+Least drain-line level in the pulse (V)    0.8886   0.8898     0.9485    0.8297
+========================================== ======== ========== ========= ====================
+
+At tt the fourteen tap-1 drains read 0.372 V each at the settled trims.
 
 The layout fault ``tests/faults/core_drain_crossed.patch`` puts the p half's line cascode
 drain columns on the dn rail, and LVS catches it (the same run).
