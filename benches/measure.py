@@ -280,3 +280,64 @@ def window_mean(t, y, start, end):
     times = np.concatenate(([start], t[inside], [end]))
     values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
+
+
+# Code loads
+
+def load_settling(t, traces, rail, edges, stop, fraction, rest_span):
+    """The rail's droop and every trace's settling time after each loading edge.
+
+    The band is the fraction of the rail's mean over rest_span before the first edge. The rail
+    settles back to that level, every other trace to its own level where the edge's window
+    closes, at the next edge or at stop. A trace still outside its band when its window closes
+    reads as the window's length and is listed as late.
+    """
+    if rail not in traces:
+        raise MeasureError(f"no {rail} trace among the records")
+    edges = [float(edge) for edge in edges]
+    if not edges or any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("the edges must be one or more rising times")
+    if not 0 < fraction < 1 or rest_span <= 0:
+        raise MeasureError("the band fraction and the rest span must be positive")
+    t, _ = _checked(t, traces[rail])
+    traces = {name: _checked(t, trace)[1] for name, trace in traces.items()}
+    if not edges[-1] < stop <= t[-1]:
+        raise MeasureError(f"stop {stop:g} s is not after the last edge and inside the record")
+    rest = window_mean(t, traces[rail], edges[0] - rest_span, edges[0])
+    if rest <= 0:
+        raise MeasureError(f"{rail} at rest is {rest:g} V, not a positive level")
+    band = fraction * rest
+
+    found = []
+    for edge, end in zip(edges, edges[1:] + [stop]):
+        inside = t <= end
+        settle, late = {}, []
+        for name, trace in traces.items():
+            time, trace = t[inside], trace[inside]
+            final = rest if name == rail else float(np.interp(end, time, trace))
+            value = settling_time(time, trace, edge, band, final)
+            if math.isinf(value):
+                value = end - edge
+                late.append(name)
+            settle[name] = value
+        after = inside & (t >= edge)
+        droop = float(np.max(np.abs(traces[rail][after] - rest)))
+        found.append({"droop": droop, "settle": settle, "late": late})
+    worst = max(value for figures in found for value in figures["settle"].values())
+    return {"rest": rest, "band": band, "edges": found, "worst": worst}
+
+
+def edge_charges(t, rail, edges, after, capacitance):
+    """Charge that each edge draws from a rail: the capacitance times the fall from the edge to
+    the given time after it. The rail must still be at rest at the clock edge itself, which the
+    decoder's clock-to-output delay ensures."""
+    t, rail = _checked(t, rail)
+    if capacitance <= 0 or after <= 0:
+        raise MeasureError("the capacitance and the delay must be positive")
+    found = []
+    for edge in edges:
+        if not (t[0] < edge and edge + after <= t[-1]):
+            raise MeasureError(f"edge {edge:g} s and {after:g} s after it are not inside the record")
+        before = float(np.interp(edge, t, rail))
+        found.append(capacitance * (before - float(np.interp(edge + after, t, rail))))
+    return found

@@ -122,31 +122,6 @@ def fir():
     report("null_depth_db", measure.null_depth(frequency, np.hypot(real, imaginary), 1e9, 3.6e9, 4.4e9))
 
 
-def codestep():
-    time, (cascode, line, dummy, source) = measure.read_wrdata(folder() / "codestep.txt", 4)
-    # Both bands are 2 % of vcas at rest: a reservoir of 50 times the swapped gate capacitance
-    # holds a full code step to that much, and the gates must be as settled as the rail.
-    rest = float(np.interp(0.9e-9, time, cascode))
-    worst = 0.0
-    for edge, end in ((1e-9, 4e-9), (4e-9, 7e-9)):
-        window = time <= end
-        bands = {"vcas": (cascode, 0.02 * rest, rest),
-                 "line gate": (line, 0.02 * rest, float(np.interp(end, time, line))),
-                 "dummy gate": (dummy, 0.02 * rest, float(np.interp(end, time, dummy)))}
-        for name, (trace, band, final) in bands.items():
-            settle = measure.settling_time(time[window], trace[window], edge, band, final)
-            if math.isinf(settle):
-                settle = end - edge
-                print(f"codestep: edge at {edge * 1e9:.0f} ns, {name} is still outside its band at {end * 1e9:.0f} ns")
-            else:
-                print(f"codestep: edge at {edge * 1e9:.0f} ns, {name} settles in {settle * 1e9:.3f} ns")
-            worst = max(worst, settle)
-        droop = np.max(np.abs(cascode[window & (time >= edge)] - rest))
-        print(f"codestep: edge at {edge * 1e9:.0f} ns, vcas moves {droop * 1e3:.2f} mV at most from {rest:.4f} V")
-    print(f"codestep: CS drain {source[0]:.4f} V before the step")
-    report("settle_ns", worst / 1e-9)
-
-
 def complex_columns(name, count):
     frequency, values = spectrum(name, 2 * count)
     return frequency, [values[2 * index] + 1j * values[2 * index + 1] for index in range(count)]
@@ -186,7 +161,7 @@ def reflect():
     report("worst", worst[int(trimmed)])
 
 
-BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
+BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "reflect": reflect}
 
 
 def main(arguments):

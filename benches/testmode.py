@@ -21,11 +21,11 @@ PERIOD = 10 * NS
 FIRST_EDGE = 5 * NS
 EDGE = 50e-12
 RESET_RELEASE = 7.5 * NS
-# A code step pulls charge from vcas, whose reservoir recovers with a time constant of about
-# 50 ns and moves the tap currents by up to 0.5 % meanwhile, so a tap is read 100 ns after
-# its step. Nothing analog changes between a tap's alone and test states, nor from idle
-# through the muted states, which therefore come first and need no wait.
-PERIODS = {"idle": 2, "alone": 10, "test": 2, "muted": 2}
+# One tap's code step moves vcas by under 1 mV on its 340 pF reservoir, which changes the tap
+# current by under 0.05 %, so every state is read 15 to 20 ns after its edge although vcas
+# takes about 0.4 us to return. Nothing analog changes between a tap's alone and test states,
+# nor from idle through the muted states.
+PERIODS = {"idle": 2, "alone": 2, "test": 2, "muted": 2}
 WINDOW = 5 * NS
 RECORD = "testmode_levels.txt"
 DECODER = "dtf_decoder.vvp"
@@ -115,7 +115,7 @@ def stimulus(term_code):
     return lines, stop
 
 
-def compile_decoder():
+def compile_decoder(bench="testmode"):
     """Build the decoder for d_cosim into the run folder, where the dtf5 cell looks for it."""
     if shutil.which("iverilog") is None:
         raise spice.SpiceError("iverilog is not on the PATH")
@@ -126,7 +126,7 @@ def compile_decoder():
                           capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
         raise spice.SpiceError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
-    print(f"testmode: compiled {len(sources)} decoder sources into {target.name}")
+    print(f"{bench}: compiled {len(sources)} decoder sources into {target.name}")
 
 
 def direct_readings():

@@ -48,9 +48,17 @@ XMN3 vcas vcas cs_drain vss sg13_lv_nmos w=3.84u l=0.13u ng=4 as=1.02p ad=0.73p 
 XMN4 cs_drain cs_drain vss vss sg13_lv_nmos w=128u l=4u ng=32 as=26.6p ad=24.3p ps=168.6u pd=152.0u
 
 * vcas reservoir
-* 12 x 46 x 46 um, 38 pF typical and 34 pF at bcs, about three times 50 x 14 x 16 fF. The
-* drawn core's steering wires add charge to every code step. 25 pF let a full step up and
-* back down move vcas by 21 mV, at the edge of the 2 % band, and 38 pF by 15 mV.
+* All five taps loading on one clock edge draw about 0.9 pC from vcas on a step up and 1.6 pC
+* on a step down, and the replica recovers with a time constant of about 0.4 us here, so the
+* reservoir alone must hold both edges of a step up and back within the 2 % band of 21 mV.
+* Thin-oxide pMOS capacitors give about 12.5 fF/um2 against 1.5 fF/um2 for cap_cmim, and
+* are placed under the cap_cmim plates, which stay.
+* 120 x 200/1 um in 10 um fingers, about 300 pF at tt. The gate is on vss and the channel,
+* source, drain and own n-well on vcas, because an nMOS capacitor leaks about 1.3 nA/um2
+* at fast_hot (30 uA here, 15 % of the replica current) and a pMOS one about a sixth of that.
+* 1 um channels keep the channel's own RC near 20 ps.
+XMR vcas vss vcas vcas sg13_lv_pmos w=200u l=1u ng=20 m=120 as=41.0p ad=38.0p ps=228.2u pd=207.6u
+* 12 x 46 x 46 um of cap_cmim, 38 pF typical and 34 pF at bcs, over the pMOS capacitors
 XC1 vcas vss cap_cmim w=46u l=46u
 * second twelfth of the reservoir
 XC2 vcas vss cap_cmim w=46u l=46u

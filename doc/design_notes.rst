@@ -217,6 +217,31 @@ Drain line under its budget at the low supply
    and the untrimmed gain there is about 1.1 dB above tt (fir bench), so a trimmed tap ends
    close to its gain at tt. This was the first attempt on the row, and it met it.
 
+Five taps loading on one edge left the band
+   The decoder loads every tap on one clock edge. With all five taps taking code 7 on one
+   edge and code 0 on the edge 4 ns later, the 38 pF reservoir let vcas fall by 24.5 mV and
+   then 66 mV against a band of 21.4 mV, and vcas was still outside it 12 ns later, because
+   the replica returns it with a time constant of about 50 ns (codestep bench through the
+   decoder, tt, extracted tap 1). A step up draws about 200 fC per tap and a step down about
+   370 fC. One dtf_unit alone at tt draws 25 and 52 fC, against 19 fF on its line gate and
+   35 fF on its dummy gate (which also carries the second inverter's input) at 1.06 V, so
+   about 80 % and 70 % is gate charge and the rest the drivers' through-current. A replica
+   that recovers within 2 ns needs several mA, and a feedback amplifier needs its own
+   stability proof, so the reservoir now holds twice the pair's charge on its own: 120 pMOS
+   capacitors of 200/1 um (about 300 pF) under the cap_cmim plates, 337 pF on vcas at tt.
+   The same loads move vcas by 3.0 and 8.5 mV and every gate settles in 0.41 ns. With five
+   more taps on the rail, which swap 1.93 times the charge, vcas moves by 16.4 mV and still
+   stays in its band. vcas now returns in about 0.35 us, so the datasheet asks for 1 us
+   between pairs of loads, and the testmode bench reads 15 ns after a step because one tap
+   moves vcas by under 1 mV.
+
+nMOS reservoir leaked
+   The first reservoir used nMOS capacitors with the gate on vcas. Their gate current is
+   about 0.2 nA/um2 at tt and 1.3 nA/um2 at fast_hot, 30 uA for 300 pF there, which is 15 %
+   of the replica current, and vcas at rest fell by 5.7 mV at tt. pMOS capacitors with the
+   gate on vss and the channel and n-well on vcas leak about a sixth of that, and vcas rests
+   1.3 mV below its level with the cap_cmim reservoir alone.
+
 Model and testbenches
 ---------------------
 

@@ -129,8 +129,7 @@ def test_windows_close_at_the_next_edge_and_read_settled_taps():
         if index + 1 < len(starts):
             assert close_at == pytest.approx(starts[index + 1])
         assert open_at > start + 2 * NS
-        if name.startswith("alone"):
-            assert open_at - start >= 90 * NS
+        assert open_at - start >= 10 * NS
     assert stop > windows[-1][1]
 
 

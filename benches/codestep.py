@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Five-tap code load through the decoder"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import testmode  # noqa: E402
+from model import chip, spice  # noqa: E402
+
+NS = 1e-9
+PERIOD = 2 * NS
+FIRST_EDGE = 1 * NS
+EDGE = 50e-12
+RESET_RELEASE = 2 * NS
+LOADED_CODE = 7
+# The edges that load code 7 into every tap and code 0 again. They are two clock periods apart
+# at 500 MHz, the least interval that the datasheet states for settling.
+LOAD_UP = 7 * NS
+INTERVAL = 2 * PERIOD
+LOAD_DOWN = LOAD_UP + INTERVAL
+WINDOW = 12 * NS
+REST_SPAN = 1 * NS
+# Charge has moved once the gates have settled, and the replica returns under 1 % of the
+# droop within this time after the edge, so the droop at that point gives the charge drawn.
+CHARGE_AFTER = 1 * NS
+BAND = 0.02
+PROBE_FREQUENCY = 100e6
+UNITS = range(1, 8)
+# Tap 1 is the drawn core, whose extraction names only the b0 unit's inner nets (xu4_*)
+DRAWN_UNIT = 4
+
+
+def probes():
+    """(name, vector) of vcas and of every steering gate that the netlist names."""
+    found = [("vcas", "v(xdut.xfilter.vcas)")]
+    for gate in ("line", "dummy"):
+        found.append((f"tap 1 unit {DRAWN_UNIT} {gate} gate", f"v(xdut.xfilter.xtap1.xu{DRAWN_UNIT}_{gate}_gate)"))
+    for position in list(chip.TAPS)[1:]:
+        for unit in UNITS:
+            for gate in ("line", "dummy"):
+                found.append((f"tap {position} unit {unit} {gate} gate",
+                              f"v(xdut.xfilter.xtap{position}.xu{unit}.{gate}_gate)"))
+    return found
+
+
+def nanoseconds(time):
+    return f"{time / NS:.4f}n"
+
+
+def code_pwl(code, stop):
+    """An alter vector for one code pin, set a quarter period ahead of both loading edges."""
+    if not code:
+        return "[ 0 0 " + nanoseconds(stop) + " 0 ]"
+    up, down = LOAD_UP - PERIOD / 4, LOAD_DOWN - PERIOD / 4
+    return (f"[ 0 0 {nanoseconds(up)} 0 {nanoseconds(up + EDGE)} $high "
+            f"{nanoseconds(down)} $high {nanoseconds(down + EDGE)} 0 {nanoseconds(stop)} 0 ]")
+
+
+def stimulus(term_code):
+    """Control lines for the clock, reset, termination code and every tap's code pins."""
+    stop = LOAD_DOWN + WINDOW
+    lines = ["let high = @vsupply[dc]", "set high = $&high"]
+
+    # Quiet the RF input, which only adds time steps here
+    lines += ["alter @vpulse_p[pwl] = [ 0 0 1u 0 ]", "alter @vpulse_n[pwl] = [ 0 0 1u 0 ]"]
+
+    # Clock, reset and the termination code
+    lines.append(f"alter @vclk[pulse] = [ 0 $high {nanoseconds(FIRST_EDGE - EDGE / 2)} {nanoseconds(EDGE)} "
+                 f"{nanoseconds(EDGE)} {nanoseconds(PERIOD / 2 - EDGE)} {nanoseconds(PERIOD)} ]")
+    lines.append(f"alter @vrst_n[pwl] = [ 0 0 {nanoseconds(RESET_RELEASE)} 0 "
+                 f"{nanoseconds(RESET_RELEASE + EDGE)} $high {nanoseconds(stop)} $high ]")
+    for bit in range(3):
+        lines.append(f"alter vterm{bit} dc = {'$high' if (term_code >> bit) & 1 else '0'}")
+
+    # Every tap's code, 0 to 7 and back
+    for position in chip.TAPS:
+        for bit in range(3):
+            lines.append(f"alter @vcode{position}_{bit}[pwl] = {code_pwl((LOADED_CODE >> bit) & 1, stop)}")
+    return lines, stop
+
+
+def extra_taps():
+    """Five more taps on vcas, loaded by the decoder's own outputs, which double the swapped charge.
+
+    They sit on quiet lines with their own 20 uA bias, and reach vcas and the flop outputs by
+    their flattened names.
+    """
+    lines = []
+    for position in chip.TAPS:
+        codes = " ".join(f"xdut.steer{position}_{bit}" for bit in range(3))
+        lines += [f"xextra{position} 0 0 vdd vdd {codes} trim{position} extra_bias{position} "
+                  f"xdut.xfilter.vcas vdd 0 dtf_tap",
+                  f"iextra{position} vdd extra_bias{position} 20u"]
+    return lines
+
+
+def termination_and_capacitance():
+    """The termination trim's code, and the capacitance on vcas at rest, every tap at code 0."""
+    body = "\n".join([f".include {spice.ROOT}/benches/fixture.sp", "iprobe 0 xdut.vcas dc 0 ac 1",
+                      ".options noopiter", ".control", f".include {spice.ROOT}/benches/term_trim.inc",
+                      f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                      f"let vcas_pf = 1e12 * imag(1 / v(xdut.vcas)) / (2 * pi * {PROBE_FREQUENCY:g})",
+                      "print vcas_pf", ".endc"])
+    log = spice.run_log("codestep_termination", spice.deck("dtf5 termination trim and vcas capacitance", body))
+    found = spice.values(log, ["term_code", "vcas_pf"])
+    code = found["term_code"]
+    if code != int(code) or not 0 <= code <= 7:
+        raise spice.SpiceError(f"the termination trim printed code {code:g}")
+    if found["vcas_pf"] <= 0:
+        raise spice.SpiceError(f"vcas reads {found['vcas_pf']:g} pF")
+    return int(code), found["vcas_pf"] * 1e-12
+
+
+def transient(term_code, name, extra=()):
+    """Run the code load through the decoder and return the record's time and traces by name."""
+    lines, stop = stimulus(term_code)
+    names, vectors = zip(*probes())
+    body = "\n".join([f".include {spice.ROOT}/benches/top.sp", *extra, ".control", *lines,
+                      "save " + " ".join(vectors), f"tran 5p {nanoseconds(stop)} 0 20p",
+                      f"wrdata {name}.txt " + " ".join(vectors), ".endc"])
+    (spice.folder() / f"{name}.txt").unlink(missing_ok=True)
+    print(f"codestep: all taps to code {LOADED_CODE} at {LOAD_UP / NS:.0f} ns and back at "
+          f"{LOAD_DOWN / NS:.0f} ns, {len(vectors)} nets, {stop / NS:.0f} ns")
+    log = spice.run_log(name, spice.deck("dtf5 code load through the decoder", body))
+    failed = testmode.COSIM_FAILED.search(log)
+    if failed:
+        raise spice.SpiceError(f"the decoder did not load in d_cosim ({failed[0]}); see {name}.log")
+    time, traces = measure.read_wrdata(spice.folder() / f"{name}.txt", len(vectors))
+    return time, dict(zip(names, traces)), stop
+
+
+def report(label, time, traces, stop, capacitance, taps):
+    """Print each edge's droop, charge and settling, and give the worst settling and droop."""
+    edges = [LOAD_UP, LOAD_DOWN]
+    found = measure.load_settling(time, traces, "vcas", edges, stop, BAND, REST_SPAN)
+    charges = measure.edge_charges(time, traces["vcas"], edges, CHARGE_AFTER, capacitance)
+    for edge, figures, charge in zip(edges, found["edges"], charges):
+        gates = {name: value for name, value in figures["settle"].items() if name != "vcas"}
+        slowest = max(gates, key=gates.get)
+        at = f"codestep: {label}, edge at {edge / NS:.0f} ns"
+        print(f"{at}, vcas moves {figures['droop'] * 1e3:.2f} mV at most from {found['rest']:.4f} V "
+              f"and settles in {figures['settle']['vcas'] / NS:.3f} ns")
+        print(f"{at}, {charge * 1e12:.3f} pC drawn from vcas, {charge / taps * 1e15:.0f} fC per tap")
+        print(f"{at}, slowest gate {slowest}, {gates[slowest] / NS:.3f} ns")
+        for position in chip.TAPS:
+            tap = [value for name, value in gates.items() if name.startswith(f"tap {position} ")]
+            print(f"{at}, tap {position} gates settle in {max(tap) / NS:.3f} ns")
+        for name in figures["late"]:
+            print(f"{at}, {name} is still outside its band when the window closes")
+    droop = max(figures["droop"] for figures in found["edges"])
+    return found["worst"], droop, found["band"]
+
+
+def main():
+    testmode.compile_decoder("codestep")
+    term_code, capacitance = termination_and_capacitance()
+    print(f"codestep: termination code {term_code}, {capacitance * 1e12:.1f} pF on vcas at rest")
+
+    time, traces, stop = transient(term_code, "codestep_load")
+    settle, droop, band = report("five taps", time, traces, stop, capacitance, len(chip.TAPS))
+
+    # Repeat with five more taps on the rail, which doubles the charge that a load swaps
+    time, traces, stop = transient(term_code, "codestep_double", extra_taps())
+    settle_double, droop_double, _ = report("charge doubled", time, traces, stop, capacitance, 2 * len(chip.TAPS))
+
+    print(f"codestep: band {band * 1e3:.2f} mV, 2 % of vcas at rest, doubled charge moves vcas "
+          f"{droop_double / droop:.2f} times as far")
+    print(f"droop_mv = {droop * 1e3:.4f}")
+    print(f"droop_double_mv = {droop_double * 1e3:.4f}")
+    print(f"settle_ns = {settle / NS:.6g}")
+    print(f"settle_double_ns = {settle_double / NS:.6g}")
+
+
+if __name__ == "__main__":
+    chip.command("codestep", main)
