@@ -19,10 +19,10 @@ RESET_RELEASE = 2 * NS
 LOADED_CODE = 7
 # The edges that load code 7 into every tap and code 0 again. They are two clock periods apart
 # at 500 MHz, the least interval that the datasheet states for settling.
-LOAD_UP = 7 * NS
+LOAD_UP = 5 * NS
 INTERVAL = 2 * PERIOD
 LOAD_DOWN = LOAD_UP + INTERVAL
-WINDOW = 12 * NS
+WINDOW = 8 * NS
 REST_SPAN = 1 * NS
 # Charge has moved once the gates have settled, and the replica returns under 1 % of the
 # droop within this time after the edge, so the droop at that point gives the charge drawn.
@@ -32,6 +32,7 @@ PROBE_FREQUENCY = 100e6
 UNITS = range(1, 8)
 # Tap 1 is the drawn core, whose extraction names only the b0 unit's inner nets (xu4_*)
 DRAWN_UNIT = 4
+TAP_CELLS = {1: "dtf_tapcore", 2: "dtf_tap", 3: "dtf_tap", 4: "dtf_tap", 5: "dtf_tap"}
 
 
 def probes():
@@ -84,16 +85,16 @@ def stimulus(term_code):
 
 
 def extra_taps():
-    """Five more taps on vcas, loaded by the decoder's own outputs, which double the swapped charge.
+    """A copy of the five taps on vcas, loaded by the decoder's own outputs, which doubles the swapped charge.
 
-    They sit on quiet lines with their own 20 uA bias, and reach vcas and the flop outputs by
-    their flattened names.
+    The copies sit on quiet lines with their own 20 uA bias, and reach vcas and the flop outputs
+    by their flattened names. Tap 1's copy is the drawn core as well.
     """
     lines = []
     for position in chip.TAPS:
         codes = " ".join(f"xdut.steer{position}_{bit}" for bit in range(3))
         lines += [f"xextra{position} 0 0 vdd vdd {codes} trim{position} extra_bias{position} "
-                  f"xdut.xfilter.vcas vdd 0 dtf_tap",
+                  f"xdut.xfilter.vcas vdd 0 {TAP_CELLS[position]}",
                   f"iextra{position} vdd extra_bias{position} 20u"]
     return lines
 
@@ -163,12 +164,15 @@ def main():
     time, traces, stop = transient(term_code, "codestep_load")
     settle, droop, band = report("five taps", time, traces, stop, capacitance, len(chip.TAPS))
 
-    # Repeat with five more taps on the rail, which doubles the charge that a load swaps
+    # Repeat with a copy of every tap on the rail, which doubles the charge that a load swaps
     time, traces, stop = transient(term_code, "codestep_double", extra_taps())
     settle_double, droop_double, _ = report("charge doubled", time, traces, stop, capacitance, 2 * len(chip.TAPS))
 
     print(f"codestep: band {band * 1e3:.2f} mV, 2 % of vcas at rest, doubled charge moves vcas "
           f"{droop_double / droop:.2f} times as far")
+
+    # The droop follows the charge, so the band holds this many times the five taps' charge
+    print(f"charge_margin = {band / droop:.4f}")
     print(f"droop_mv = {droop * 1e3:.4f}")
     print(f"droop_double_mv = {droop_double * 1e3:.4f}")
     print(f"settle_ns = {settle / NS:.6g}")

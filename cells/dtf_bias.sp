@@ -48,11 +48,12 @@ XMN3 vcas vcas cs_drain vss sg13_lv_nmos w=3.84u l=0.13u ng=4 as=1.02p ad=0.73p 
 XMN4 cs_drain cs_drain vss vss sg13_lv_nmos w=128u l=4u ng=32 as=26.6p ad=24.3p ps=168.6u pd=152.0u
 
 * vcas reservoir
-* All five taps loading on one clock edge draw about 0.9 pC from vcas on a step up and 1.6 pC
-* on a step down, and the replica recovers with a time constant of about 0.4 us here, so the
+* All five taps loading on one clock edge draw about 1.0 pC from vcas on a step up and 1.9 pC
+* on a step down, and the replica recovers with a time constant of about 0.35 us here, so the
 * reservoir alone must hold both edges of a step up and back within the 2 % band of 21 mV.
-* Thin-oxide pMOS capacitors give about 12.5 fF/um2 against 1.5 fF/um2 for cap_cmim, and
-* are placed under the cap_cmim plates, which stay.
+* Thin-oxide pMOS capacitors give about 12.5 fF/um2 of gate against 1.5 fF/um2 for cap_cmim.
+* With their diffusion and wells they take about 40000 um2, and the cap_cmim plates, which
+* stay, can sit above them.
 * 120 x 200/1 um in 10 um fingers, about 300 pF at tt. The gate is on vss and the channel,
 * source, drain and own n-well on vcas, because an nMOS capacitor leaks about 1.3 nA/um2
 * at fast_hot (30 uA here, 15 % of the replica current) and a pMOS one about a sixth of that.

@@ -228,12 +228,19 @@ Five taps loading on one edge left the band
    about 80 % and 70 % is gate charge and the rest the drivers' through-current. A replica
    that recovers within 2 ns needs several mA, and a feedback amplifier needs its own
    stability proof, so the reservoir now holds twice the pair's charge on its own: 120 pMOS
-   capacitors of 200/1 um (about 300 pF) under the cap_cmim plates, 337 pF on vcas at tt.
-   The same loads move vcas by 3.0 and 8.5 mV and every gate settles in 0.41 ns. With five
-   more taps on the rail, which swap 1.93 times the charge, vcas moves by 16.4 mV and still
-   stays in its band. vcas now returns in about 0.35 us, so the datasheet asks for 1 us
-   between pairs of loads, and the testmode bench reads 15 ns after a step because one tap
-   moves vcas by under 1 mV.
+   capacitors of 200/1 um (about 300 pF) beside the cap_cmim plates, 335 to 339 pF on vcas.
+   The same loads now move vcas by 8.35 to 8.54 mV over the three corners, and every gate
+   settles in 0.41 to 0.43 ns. The codestep bench repeats the loads with a copy of every tap
+   on vcas, which swaps 1.95 to 1.97 times the charge, and vcas then moves by 16.3 to
+   16.8 mV, still inside its band. vcas now returns in 0.25 to 0.38 us, so the datasheet
+   asks for 1 us between pairs of loads.
+
+Test-mode readings drift while vcas returns
+   The testmode bench now reads each tap 15 ns after its step, because one tap's step moves
+   vcas by under 1 mV. The steps still add up while vcas returns, and the readings fall
+   from 0.015 % low for tap 1 to 0.155 % low for tap 5 at tt, against 0.08 % with the old
+   rail and a 100 ns wait. This is well inside the testmode_reading row. The datasheet gives
+   the drift, and a 1 us wait after which each step's share has fallen to about 5 %.
 
 nMOS reservoir leaked
    The first reservoir used nMOS capacitors with the gate on vcas. Their gate current is

@@ -182,3 +182,10 @@ def test_codes_are_loaded_a_quarter_period_ahead_of_both_edges():
     assert times[0] == pytest.approx(codestep.LOAD_UP - codestep.PERIOD / 4)
     assert times[2] == pytest.approx(codestep.LOAD_DOWN - codestep.PERIOD / 4)
     assert codestep.LOAD_DOWN - codestep.LOAD_UP > 2 * NS
+
+
+def test_extra_taps_copy_the_filter_s_cells_tap_by_tap():
+    filter_cell = (ROOT / "cells" / "dtf_filter.sp").read_text()
+    for position, cell in codestep.TAP_CELLS.items():
+        assert re.search(rf"(?m)^xtap{position}\b.*\b{cell}\s*$", filter_cell)
+        assert any(line.startswith(f"xextra{position} ") and line.endswith(f" {cell}") for line in codestep.extra_taps())

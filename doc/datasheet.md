@@ -57,11 +57,12 @@ cells see clean edges and no decode glitch. After a code change the steering gat
 cascode rail settle within 2 ns of the clock edge, which you must wait out before a pulse.
 While rst_n is low every tap is muted and the termination code is 0.
 
-Settling is shown for all five taps loading code 7 on one clock edge and code 0 on the edge
-4 ns later (two cycles at 500 MHz), which is the least interval between loads for which it is
-shown. That pair draws about 2.9 pC from the cascode rail and moves it by about 8.5 mV at
-typical, within its 2 % band of 21 mV. The rail then returns to rest with a time constant of
-about 0.35 µs, so leave at least 1 µs after such a pair before the next one.
+The least interval between loads for which settling is shown is 4 ns (two cycles at
+500 MHz), with all five taps loading code 7 on one clock edge and code 0 on the edge 4 ns
+later (codestep bench, extracted tap 1). That pair draws about 2.9 pC from the cascode rail
+and moves it by about 8.5 mV at every corner, within its 2 % band of 21 mV. The rail then returns to rest with a time constant of
+0.25 to 0.38 µs over the corners, so leave at least 1 µs after such a pair before the next
+one.
 
 Tap 1's gain at 2 GHz is −9.07 dB at code 7 at tt (extracted run below) and scales with the
 code in steps of one seventh. The taps' pulses reach the output 50 ps apart, tap 1 first. Far taps
@@ -81,8 +82,11 @@ Trim the termination first, then each tap, at the supply and temperature of use.
    output common mode, the mean of out_p and out_n. This is your baseline.
 4. For each tap k, load code 4 on that tap, set test_sel to k and give a clk edge. The drop of
    the output common mode from the baseline is the DC reading D_k. Wait at least 20 ns after
-   each clock edge before you read. One tap's code step moves the cascode rail by less than
-   1 mV, which changes the tap current by less than 0.05 % while the rail returns.
+   each clock edge before you read. Each code step draws a little charge from the cascode
+   rail, which returns with a time constant of about 0.35 µs, so steps 20 ns apart add up
+   and the last tap of the sequence reads about 0.15 % low (testmode bench, tt, extracted
+   tap 1). If you wait 1 µs after each edge instead, each step's share falls to about 5 %
+   before the next.
 5. Compute each tap's target D_k* = R_k · min(Ī, 1.0 mA) · (T̄ / T_k)^(1/n). Ī is the mean of
    D_k / R_k over the five taps, T̄ the mean of T_k, and R_k, T_k and n are the model's
    figures for the corner nearest your conditions (table below). The cap of 1.0 mA is the
