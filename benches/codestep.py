@@ -28,7 +28,10 @@ REST_SPAN = 1 * NS
 # droop within this time after the edge, so the droop at that point gives the charge drawn.
 CHARGE_AFTER = 1 * NS
 BAND = 0.02
-PROBE_FREQUENCY = 100e6
+# vcas's capacitance and the replica's conductance are both read well below their corner
+PROBE_FREQUENCY = 1e6
+RAMP = 10 * NS
+POWER_UP_SPAN = 8e-6
 UNITS = range(1, 8)
 # Tap 1 is the drawn core, whose extraction names only the b0 unit's inner nets (xu4_*)
 DRAWN_UNIT = 4
@@ -99,21 +102,22 @@ def extra_taps():
     return lines
 
 
-def termination_and_capacitance():
-    """The termination trim's code, and the capacitance on vcas at rest, every tap at code 0."""
+def termination_and_rail():
+    """The termination trim's code, and vcas's capacitance and conductance at rest, every tap at code 0."""
     body = "\n".join([f".include {spice.ROOT}/benches/fixture.sp", "iprobe 0 xdut.vcas dc 0 ac 1",
                       ".options noopiter", ".control", f".include {spice.ROOT}/benches/term_trim.inc",
                       f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
                       f"let vcas_pf = 1e12 * imag(1 / v(xdut.vcas)) / (2 * pi * {PROBE_FREQUENCY:g})",
-                      "print vcas_pf", ".endc"])
-    log = spice.run_log("codestep_termination", spice.deck("dtf5 termination trim and vcas capacitance", body))
-    found = spice.values(log, ["term_code", "vcas_pf"])
+                      "let vcas_ms = 1e3 * real(1 / v(xdut.vcas))",
+                      "print vcas_pf vcas_ms", ".endc"])
+    log = spice.run_log("codestep_termination", spice.deck("dtf5 termination trim and vcas admittance", body))
+    found = spice.values(log, ["term_code", "vcas_pf", "vcas_ms"])
     code = found["term_code"]
     if code != int(code) or not 0 <= code <= 7:
         raise spice.SpiceError(f"the termination trim printed code {code:g}")
-    if found["vcas_pf"] <= 0:
-        raise spice.SpiceError(f"vcas reads {found['vcas_pf']:g} pF")
-    return int(code), found["vcas_pf"] * 1e-12
+    if found["vcas_pf"] <= 0 or found["vcas_ms"] <= 0:
+        raise spice.SpiceError(f"vcas reads {found['vcas_pf']:g} pF and {found['vcas_ms']:g} mS")
+    return int(code), found["vcas_pf"] * 1e-12, found["vcas_ms"] * 1e-3
 
 
 def transient(term_code, name, extra=()):
@@ -132,6 +136,31 @@ def transient(term_code, name, extra=()):
         raise spice.SpiceError(f"the decoder did not load in d_cosim ({failed[0]}); see {name}.log")
     time, traces = measure.read_wrdata(spice.folder() / f"{name}.txt", len(vectors))
     return time, dict(zip(names, traces)), stop
+
+
+def power_up():
+    """Time from the end of a fast supply ramp until vcas stays within its band, five taps at code 0."""
+    taps = "\n".join(f"xtap{position}_{copy} 0 0 supply_{copy} supply_{copy} 0 0 0 trim bias{position}_{copy} "
+                     f"vcas_{copy} supply_{copy} 0 dtf_tap" for copy in ("rest", "ramp") for position in chip.TAPS)
+    body = "\n".join([
+        f".include {spice.ROOT}/cells/dtf_tap.sp", "vtrim trim 0 0.6",
+        "vsupply_rest supply_rest 0 {vdd}",
+        "xbias_rest " + " ".join(f"bias{position}_rest" for position in chip.TAPS) + " vcas_rest supply_rest 0 dtf_bias",
+        f"vsupply_ramp supply_ramp 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        "xbias_ramp " + " ".join(f"bias{position}_ramp" for position in chip.TAPS) + " vcas_ramp supply_ramp 0 dtf_bias",
+        taps,
+        # Hold the copy at rest in its running state, so that its vcas is the band's centre
+        ".nodeset v(xbias_rest.ng)=0.6 v(xbias_rest.pg)=0.6",
+        ".control", "op", "let rest = v(vcas_rest)", 'set rest = "$&rest"',
+        f"tran 2n {POWER_UP_SPAN:g} 0 50n", "let rest = $rest",
+        f"let outside = abs(v(vcas_ramp) - rest) gt {BAND:g} * rest",
+        f"let vcas_ready_us = 1e6 * (vecmax(time * outside) - {RAMP:g})",
+        "print rest vcas_ready_us", ".endc"])
+    log = spice.run_log("codestep_power_up", spice.deck("dtf5 vcas after a supply ramp", body))
+    found = spice.values(log, ["rest", "vcas_ready_us"])
+    if found["vcas_ready_us"] >= (POWER_UP_SPAN - RAMP) * 1e6 * 0.99:
+        raise spice.SpiceError(f"vcas never settled within {POWER_UP_SPAN * 1e6:g} us of the supply ramp")
+    return max(found["vcas_ready_us"], 0.0) * 1e-6
 
 
 def report(label, time, traces, stop, capacitance, taps):
@@ -158,8 +187,9 @@ def report(label, time, traces, stop, capacitance, taps):
 
 def main():
     testmode.compile_decoder("codestep")
-    term_code, capacitance = termination_and_capacitance()
-    print(f"codestep: termination code {term_code}, {capacitance * 1e12:.1f} pF on vcas at rest")
+    term_code, capacitance, conductance = termination_and_rail()
+    print(f"codestep: termination code {term_code}, {capacitance * 1e12:.1f} pF and {conductance * 1e3:.3f} mS "
+          f"on vcas at rest, so vcas returns with a time constant of {capacitance / conductance * 1e6:.3f} us")
 
     time, traces, stop = transient(term_code, "codestep_load")
     settle, droop, band = report("five taps", time, traces, stop, capacitance, len(chip.TAPS))
@@ -177,6 +207,11 @@ def main():
     print(f"droop_double_mv = {droop_double * 1e3:.4f}")
     print(f"settle_ns = {settle / NS:.6g}")
     print(f"settle_double_ns = {settle_double / NS:.6g}")
+
+    # Time vcas after power-up, which its reservoir now sets
+    ready = power_up()
+    print(f"codestep: vcas within its band {ready * 1e6:.2f} us after a {RAMP / NS:.0f} ns supply ramp")
+    print(f"vcas_ready_us = {ready * 1e6:.6g}")
 
 
 if __name__ == "__main__":

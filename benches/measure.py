@@ -341,3 +341,4 @@ def edge_charges(t, rail, edges, after, capacitance):
         before = float(np.interp(edge, t, rail))
         found.append(capacitance * (before - float(np.interp(edge + after, t, rail))))
     return found
+

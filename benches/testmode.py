@@ -23,7 +23,7 @@ EDGE = 50e-12
 RESET_RELEASE = 7.5 * NS
 # One tap's code step moves vcas by under 1 mV on its 340 pF reservoir, so every state is read
 # 15 to 20 ns after its edge although vcas takes about 0.35 us to return. The steps add up
-# over the sequence, and tap 5 reads about 0.15 % low at tt, against 0.03 % for tap 1.
+# over the sequence, and tap 5 reads about 0.15 % low at tt, against 0.015 % for tap 1.
 # Nothing analog changes between a tap's alone and test states, nor from idle through the
 # muted states.
 PERIODS = {"idle": 2, "alone": 2, "test": 2, "muted": 2}

@@ -233,7 +233,9 @@ Five taps loading on one edge left the band
    settles in 0.41 to 0.43 ns. The codestep bench repeats the loads with a copy of every tap
    on vcas, which swaps 1.95 to 1.97 times the charge, and vcas then moves by 16.3 to
    16.8 mV, still inside its band. vcas now returns in 0.25 to 0.38 us, so the datasheet
-   asks for 1 us between pairs of loads.
+   asks for 1 us between pairs of loads. The reservoir also sets vcas's power-up, which the
+   startup bench does not time: vcas is within its band 2.5 us after a 10 ns supply ramp at
+   tt, against 0.45 us with the cap_cmim reservoir alone, and the codestep bench prints it.
 
 Test-mode readings drift while vcas returns
    The testmode bench now reads each tap 15 ns after its step, because one tap's step moves

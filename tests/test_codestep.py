@@ -181,7 +181,7 @@ def test_codes_are_loaded_a_quarter_period_ahead_of_both_edges():
     times = [float(value[:-1]) * NS for value in re.findall(r"[\d.]+n", vector)]
     assert times[0] == pytest.approx(codestep.LOAD_UP - codestep.PERIOD / 4)
     assert times[2] == pytest.approx(codestep.LOAD_DOWN - codestep.PERIOD / 4)
-    assert codestep.LOAD_DOWN - codestep.LOAD_UP > 2 * NS
+    assert codestep.LOAD_DOWN - codestep.LOAD_UP > 2 * NS and codestep.WINDOW > 2 * NS
 
 
 def test_extra_taps_copy_the_filter_s_cells_tap_by_tap():

@@ -60,9 +60,11 @@ While rst_n is low every tap is muted and the termination code is 0.
 The least interval between loads for which settling is shown is 4 ns (two cycles at
 500 MHz), with all five taps loading code 7 on one clock edge and code 0 on the edge 4 ns
 later (codestep bench, extracted tap 1). That pair draws about 2.9 pC from the cascode rail
-and moves it by about 8.5 mV at every corner, within its 2 % band of 21 mV. The rail then returns to rest with a time constant of
-0.25 to 0.38 µs over the corners, so leave at least 1 µs after such a pair before the next
-one.
+and moves it by about 8.5 mV at every corner, within its 2 % band of about 21 mV. The rail
+then returns to rest with a time constant of 0.25 to 0.38 µs over the corners, so leave at
+least 1 µs after such a pair before the next one. After power-up the rail is within its band
+2.1 to 2.9 µs after a 10 ns supply ramp over the corners (codestep bench), so wait 3 µs after
+the supply is up before the first pulse.
 
 Tap 1's gain at 2 GHz is −9.07 dB at code 7 at tt (extracted run below) and scales with the
 code in steps of one seventh. The taps' pulses reach the output 50 ps apart, tap 1 first. Far taps
