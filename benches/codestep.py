@@ -35,6 +35,7 @@ POWER_UP_SPAN = 8e-6
 UNITS = range(1, 8)
 # Tap 1 is the drawn core, whose extraction names only the b0 unit's inner nets (xu4_*)
 DRAWN_UNIT = 4
+DOUBLED_AT_LEAST = 1.5
 TAP_CELLS = {1: "dtf_tapcore", 2: "dtf_tap", 3: "dtf_tap", 4: "dtf_tap", 5: "dtf_tap"}
 
 
@@ -200,6 +201,11 @@ def main():
 
     print(f"codestep: band {band * 1e3:.2f} mV, 2 % of vcas at rest, doubled charge moves vcas "
           f"{droop_double / droop:.2f} times as far")
+
+    # A flattened name that misses its net leaves the copy floating without an error
+    if droop_double < DOUBLED_AT_LEAST * droop:
+        raise ValueError(f"the copy of the taps moved vcas only {droop_double / droop:.2f} times as far, "
+                         "so it did not reach vcas or the decoder's outputs")
 
     # The droop follows the charge, so the band holds this many times the five taps' charge
     print(f"charge_margin = {band / droop:.4f}")
