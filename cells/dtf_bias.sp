@@ -49,7 +49,7 @@ XMN4 cs_drain cs_drain vss vss sg13_lv_nmos w=128u l=4u ng=32 as=26.6p ad=24.3p 
 
 * vcas reservoir
 * All five taps loading on one clock edge draw about 1.0 pC from vcas on a step up and 1.9 pC
-* on a step down, and the replica recovers with a time constant of about 0.35 us here, so the
+* on a step down, and the replica recovers with a time constant of 0.27 to 0.40 us here, so the
 * reservoir alone must hold both edges of a step up and back within the 2 % band of 21 mV.
 * Thin-oxide pMOS capacitors give about 12.5 fF/um2 of gate against 1.5 fF/um2 for cap_cmim.
 * With their diffusion and wells they take about 40000 um2, and the cap_cmim plates, which

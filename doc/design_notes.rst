@@ -228,11 +228,11 @@ Five taps loading on one edge left the band
    about 80 % and 70 % is gate charge and the rest the drivers' through-current. A replica
    that recovers within 2 ns needs several mA, and a feedback amplifier needs its own
    stability proof, so the reservoir now holds twice the pair's charge on its own: 120 pMOS
-   capacitors of 200/1 um (about 300 pF) beside the cap_cmim plates, 335 to 339 pF on vcas.
+   capacitors of 200/1 um (about 300 pF) beside the cap_cmim plates, 339 to 340 pF on vcas.
    The same loads now move vcas by 8.35 to 8.54 mV over the three corners, and every gate
    settles in 0.41 to 0.43 ns. The codestep bench repeats the loads with a copy of every tap
    on vcas, which swaps 1.95 to 1.97 times the charge, and vcas then moves by 16.3 to
-   16.8 mV, still inside its band. vcas now returns in 0.25 to 0.38 us, so the datasheet
+   16.8 mV, still inside its band. vcas now returns in 0.27 to 0.40 us, so the datasheet
    asks for 1 us between pairs of loads. The reservoir also sets vcas's power-up, which the
    startup bench does not time: vcas is within its band 2.5 us after a 10 ns supply ramp at
    tt, against 0.45 us with the cap_cmim reservoir alone, and the codestep bench prints it.

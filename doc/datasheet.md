@@ -61,7 +61,7 @@ The least interval between loads for which settling is shown is 4 ns (two cycles
 500 MHz), with all five taps loading code 7 on one clock edge and code 0 on the edge 4 ns
 later (codestep bench, extracted tap 1). That pair draws about 2.9 pC from the cascode rail
 and moves it by about 8.5 mV at every corner, within its 2 % band of about 21 mV. The rail
-then returns to rest with a time constant of 0.25 to 0.38 µs over the corners, so leave at
+then returns to rest with a time constant of 0.27 to 0.40 µs over the corners, so leave at
 least 1 µs after such a pair before the next one. After power-up the rail is within its band
 2.1 to 2.9 µs after a 10 ns supply ramp over the corners (codestep bench), so wait 3 µs after
 the supply is up before the first pulse.
