@@ -263,6 +263,40 @@ Drain line under its budget at the low supply
    and the untrimmed gain there is about 1.1 dB above tt (fir bench), so a trimmed tap ends
    close to its gain at tt. This was the first attempt on the row, and it met it.
 
+Five taps loading on one edge left the band
+   The decoder loads every tap on one clock edge. With all five taps taking code 7 on one
+   edge and code 0 on the edge 4 ns later, the 38 pF reservoir let vcas fall by 24.5 mV and
+   then 66 mV against a band of 21.4 mV, and vcas was still outside it 12 ns later, because
+   the replica returns it with a time constant of about 50 ns (codestep bench through the
+   decoder, tt, extracted tap 1). A step up draws about 200 fC per tap and a step down about
+   370 fC. One dtf_unit alone at tt draws 25 and 52 fC, against 19 fF on its line gate and
+   35 fF on its dummy gate (which also carries the second inverter's input) at 1.06 V, so
+   about 80 % and 70 % is gate charge and the rest the drivers' through-current. A replica
+   that recovers within 2 ns needs several mA, and a feedback amplifier needs its own
+   stability proof, so the reservoir now holds twice the pair's charge on its own: 120 pMOS
+   capacitors of 200/1 um (about 300 pF) beside the cap_cmim plates, 339 to 340 pF on vcas.
+   The same loads now move vcas by 8.35 to 8.54 mV over the three corners, and every gate
+   settles in 0.41 to 0.43 ns. The codestep bench repeats the loads with a copy of every tap
+   on vcas, which swaps 1.95 to 1.97 times the charge, and vcas then moves by 16.3 to
+   16.8 mV, still inside its band. vcas now returns in 0.27 to 0.40 us, so the datasheet
+   asks for 1 us between pairs of loads. The reservoir also sets vcas's power-up, which the
+   startup bench does not time: vcas is within its band 2.5 us after a 10 ns supply ramp at
+   tt, against 0.45 us with the cap_cmim reservoir alone, and the codestep bench prints it.
+
+Test-mode readings drift while vcas returns
+   The testmode bench now reads each tap 15 ns after its step, because one tap's step moves
+   vcas by under 1 mV. The steps still add up while vcas returns, and the readings fall
+   from 0.015 % low for tap 1 to 0.155 % low for tap 5 at tt, against 0.08 % with the old
+   rail and a 100 ns wait. This is well inside the testmode_reading row. The datasheet gives
+   the drift, and a 1 us wait after which each step's share has fallen to about 5 %.
+
+nMOS reservoir leaked
+   The first reservoir used nMOS capacitors with the gate on vcas. Their gate current is
+   about 0.2 nA/um2 at tt and 1.3 nA/um2 at fast_hot, 30 uA for 300 pF there, which is 15 %
+   of the replica current, and vcas at rest fell by 5.7 mV at tt. pMOS capacitors with the
+   gate on vss and the channel and n-well on vcas leak about a sixth of that, and vcas rests
+   1.3 mV below its level with the cap_cmim reservoir alone.
+
 Model and testbenches
 ---------------------
 

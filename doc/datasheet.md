@@ -54,8 +54,17 @@ the codes, because a unit only steers its current between the drain line and the
 You load the codes of the five taps and the termination code on the code pins, and they take
 effect at the next rising edge of clk. Every output of the decoder is a flip-flop, so the
 cells see clean edges and no decode glitch. After a code change the steering gates and the
-cascode rail settle within 2 ns, which you must wait out before a pulse. While rst_n is low
-every tap is muted and the termination code is 0.
+cascode rail settle within 2 ns of the clock edge, which you must wait out before a pulse.
+While rst_n is low every tap is muted and the termination code is 0.
+
+The least interval between loads for which settling is shown is 4 ns (two cycles at
+500 MHz), with all five taps loading code 7 on one clock edge and code 0 on the edge 4 ns
+later (codestep bench, extracted tap 1). That pair draws about 2.9 pC from the cascode rail
+and moves it by about 8.5 mV at every corner, within its 2 % band of about 21 mV. The rail
+then returns to rest with a time constant of 0.27 to 0.40 µs over the corners, so leave at
+least 1 µs after such a pair before the next one. After power-up the rail is within its band
+2.1 to 2.9 µs after a 10 ns supply ramp over the corners (codestep bench), so wait 3 µs after
+the supply is up before the first pulse.
 
 Tap 1's gain at 2 GHz is −9.07 dB at code 7 at tt (extracted run below) and scales with the
 code in steps of one seventh. The taps' pulses reach the output 50 ps apart, tap 1 first. Far taps
@@ -74,10 +83,12 @@ Trim the termination first, then each tap, at the supply and temperature of use.
 3. Set test_en high and test_sel to 0, and give a clk edge. Every tap is muted. Read the
    output common mode, the mean of out_p and out_n. This is your baseline.
 4. For each tap k, load code 4 on that tap, set test_sel to k and give a clk edge. The drop of
-   the output common mode from the baseline is the DC reading D_k. Wait at least 0.5 µs after
-   each clock edge before you read, because a code step draws charge from the vcas
-   reservoir, which recovers with a time constant of about 50 ns, and the tap current reads
-   up to 0.5 % low meanwhile.
+   the output common mode from the baseline is the DC reading D_k. Wait at least 20 ns after
+   each clock edge before you read. Each code step draws a little charge from the cascode
+   rail, which returns with a time constant of about 0.35 µs, so steps 20 ns apart add up
+   and the last tap of the sequence reads about 0.15 % low (testmode bench, tt, extracted
+   tap 1). If you wait 1 µs after each edge instead, each step's share falls to about 5 %
+   before the next.
 5. Compute each tap's target D_k* = R_k · min(Ī, 1.0 mA) · (T̄ / T_k)^(1/n). Ī is the mean of
    D_k / R_k over the five taps, T̄ the mean of T_k, and R_k, T_k and n are the model's
    figures for the corner nearest your conditions (table below). The cap of 1.0 mA is the
