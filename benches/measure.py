@@ -135,6 +135,72 @@ def weight_error_lsb(amplitudes, full_code):
     return worst
 
 
+# Figure picks
+
+def _finite(values, name):
+    """A dict of code to finite number, or a MeasureError naming the record."""
+    if not isinstance(values, dict) or not values:
+        raise MeasureError(f"no {name}")
+    for code, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name}: code {code!r} holds {value!r}, not a finite number")
+    return values
+
+
+def adjacent_figures(times, unit=1.0):
+    """Spacings of successive peak times in the unit, with their least, greatest and spread."""
+    times = list(times)
+    if not all(isinstance(time, (int, float)) and math.isfinite(time) for time in times):
+        raise MeasureError("a peak time is not a finite number")
+    steps = [step / unit for step in spacings(times)]
+    return steps, min(steps), max(steps), spread(steps)
+
+
+def least_correlation(scores, first, full_code):
+    """Least correlation with the full-code pulse over codes first to full_code.
+
+    The full code's own correlation is 1 and need not be given. Every other code of the range
+    must be, so a lost record cannot narrow the range.
+    """
+    scores = _finite(scores, "correlations")
+    wanted = range(first, full_code)
+    missing = [code for code in wanted if code not in scores]
+    if missing:
+        raise MeasureError(f"no correlation for code {missing[0]}")
+    if any(abs(scores[code]) > 1 + 1e-9 for code in wanted):
+        raise MeasureError("a correlation lies outside -1 to 1")
+    return min(scores[code] for code in wanted) if len(wanted) else 1.0
+
+
+def worst_over_codes(levels, codes):
+    """Greatest level over the given codes, each of which must be there."""
+    levels = _finite(levels, "levels")
+    missing = [code for code in codes if code not in levels]
+    if missing:
+        raise MeasureError(f"no level for code {missing[0]}")
+    return max(levels[code] for code in codes)
+
+
+def term_code(log, codes=range(8)):
+    """The termination code that a run printed last as term_code, which must be one of the codes."""
+    try:
+        value = spice.values(log, ["term_code"])["term_code"]
+    except spice.SpiceError as error:
+        raise MeasureError(f"run.log: {error}") from None
+    if value not in codes:
+        raise MeasureError(f"run.log: term_code {value:g} is not a code from {min(codes)} to {max(codes)}")
+    return int(value)
+
+
+def trimmed_reflection(worst, trimmed):
+    """(worst at the trimmed code, best code in hindsight, worst at that code) from each code's worst reflection."""
+    worst = _finite(worst, "reflections")
+    if trimmed not in worst:
+        raise MeasureError(f"no reflection at the trimmed code {trimmed}")
+    best = min(worst, key=worst.get)
+    return worst[trimmed], best, worst[best]
+
+
 # Spectra
 
 def group_delay(frequency, real, imaginary):

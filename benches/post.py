@@ -10,9 +10,6 @@ import numpy as np
 
 import measure
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
-
 PS = 1e-12
 BASELINE_END = 100 * PS
 GRID = 0.5 * PS
@@ -51,11 +48,11 @@ def delay():
         when, height = measure.peak(time, output)
         print(f"delay: tap {tap} peaks at {when / PS:.2f} ps, {height * 1e3:.2f} mV")
         times.append(when)
-    steps = [step / PS for step in measure.spacings(times)]
+    steps, least, greatest, spread = measure.adjacent_figures(times, PS)
     print("delay: adjacent spacings " + " ".join(f"{step:.2f}" for step in steps) + " ps")
-    report("adjacent_min_ps", min(steps))
-    report("adjacent_max_ps", max(steps))
-    report("spread_ps", measure.spread(steps))
+    report("adjacent_min_ps", least)
+    report("adjacent_max_ps", greatest)
+    report("spread_ps", spread)
 
 
 def corr():
@@ -67,8 +64,8 @@ def corr():
         amplitudes[code] = measure.projection(output, full)
         print(f"corr: code {code} against code 7: correlation {scores[code]:.5f}, "
               f"amplitude {amplitudes[code]:.4f} ({7 * amplitudes[code]:.3f} of 7)")
-    report("min_2to7", min(scores[code] for code in range(2, 7)))
-    report("min_1to7", min(scores.values()))
+    report("min_2to7", measure.least_correlation(scores, 2, 7))
+    report("min_1to7", measure.least_correlation(scores, 1, 7))
     report("weight_error_lsb", measure.weight_error_lsb(amplitudes, 7))
 
 
@@ -102,13 +99,13 @@ def core():
 
 
 def s11():
-    worst = -math.inf
+    levels = {}
     for code in range(8):
         frequency, (real_p, imaginary_p, real_n, imaginary_n) = spectrum(f"s11_code{code}.txt", 4)
         level = 20 * np.log10(measure.input_reflection(real_p, imaginary_p, real_n, imaginary_n).max())
         print(f"s11: code {code} worst {level:.2f} dB")
-        worst = max(worst, level)
-    report("worst_db", worst)
+        levels[code] = float(level)
+    report("worst_db", measure.worst_over_codes(levels, range(8)))
 
 
 def fir():
@@ -173,17 +170,12 @@ def reflection_pair(code):
 
 def reflect():
     log = (folder() / "run.log").read_text() if (folder() / "run.log").is_file() else ""
-    try:
-        trimmed = spice.values(log, ["term_code"])["term_code"]
-    except spice.SpiceError as error:
-        raise measure.MeasureError(f"run.log: {error}") from None
+    trimmed = measure.term_code(log)
     worst = {code: reflection_pair(code) for code in range(8)}
-    if trimmed not in worst:
-        raise measure.MeasureError(f"run.log: term_code {trimmed:g} is not a code from 0 to 7")
-    best = min(worst, key=worst.get)
+    trimmed_worst, best, best_worst = measure.trimmed_reflection(worst, trimmed)
     print(f"reflect: trimmed code {trimmed:.0f}, best code in hindsight {best}")
-    report("best_code_worst", worst[best])
-    report("worst", worst[int(trimmed)])
+    report("best_code_worst", best_worst)
+    report("worst", trimmed_worst)
 
 
 BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "codestep": codestep, "reflect": reflect}
