@@ -88,9 +88,16 @@ def search_steps(targets):
 
 
 def factors():
-    """The corner's tap figures, R_k and T_k, from the tap block and the loaded lines."""
-    block = tap.characterise()
-    transresistances, transfers, _ = positions.factors(block)
+    """The corner's tap figures, R_k and T_k, from the tap block and the loaded lines.
+
+    A tester holds only the corner's table, so in a mismatch sample the factors come from the
+    corner's nominal models and never from the sample's own devices.
+    """
+    header = spice.nominal_header()
+    if header != spice.environment("SIGNOFF_HEADER"):
+        print(f"model: factors from the corner's nominal models ({header})")
+    block = tap.characterise(header=header)
+    transresistances, transfers, _ = positions.factors(block, header)
     return block, transresistances, transfers
 
 

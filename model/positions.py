@@ -91,13 +91,13 @@ def _drain_steps():
     return "\n".join(steps)
 
 
-def factors(tap):
-    """R_k in ohm and T_k (gate transfer times transimpedance, ohm) for the five positions."""
+def factors(tap, header=None):
+    """R_k in ohm and T_k (gate transfer times transimpedance, ohm) for the five positions, on the given header or the corner's."""
     body = BODY.format(standins=_standins(tap), injections=_injections(), root=spice.ROOT,
                        dc_steps=_dc_steps(), gate_steps=_gate_steps(), drain_steps=_drain_steps(),
                        frequency=f"{FREQUENCY:g}")
     log = spice.run_log("model_lines", spice.deck("dtf5 model, loaded lines", body,
-                                                  ["cells/dtf_gate_line.sp", "cells/dtf_drain_line.sp"]))
+                                                  ["cells/dtf_gate_line.sp", "cells/dtf_drain_line.sp"], header))
     names = [f"{kind}{position}" for kind in ("transresistance", "gate", "drain") for position in range(1, 6)]
     values = spice.values(log, names)
     code = spice.values(log, ["term_code"])["term_code"]

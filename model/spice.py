@@ -29,11 +29,48 @@ def folder():
     return Path(environment("SIGNOFF_DIR"))
 
 
-def deck(title, body, includes=()):
-    """A whole deck: the corner's header, the listed cells, project files and the body."""
-    lines = [f"* {title}", f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+def deck(title, body, includes=(), header=None):
+    """A whole deck: the corner's header (or the one given), the listed cells, project files and the body."""
+    header = header or environment("SIGNOFF_HEADER")
+    lines = [f"* {title}", f".include {header}", f".include {environment('SIGNOFF_NETLIST')}"]
     lines += [f".include {ROOT / path}" for path in includes]
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def nominal(header):
+    """The header's text with each kit library's mismatch section swapped for its nominal section.
+
+    Every other line stays as it was, so the corner's process, passives, temperature and supply
+    are kept. A header with no mismatch section comes back unchanged.
+    """
+    lines = header.splitlines(keepends=True)
+    libraries = [line for line in lines if re.match(r"\s*\.lib\b", line, re.I)]
+    if not any(re.search(r"cornerMOSlv\.lib\b", line, re.I) for line in libraries):
+        raise SpiceError("the header names no cornerMOSlv.lib")
+    found = []
+    for line in lines:
+        if not re.match(r"\s*\.lib\b", line, re.I):
+            found.append(line)
+            continue
+        words = line.split()
+        if len(words) != 3 or not re.fullmatch(r"\w+", words[2]):
+            raise SpiceError(f"the header has a .lib line that is not a path and a section: {line.strip()!r}")
+        found.append(re.sub(r"_mismatch(\s*)$", r"\1", line, flags=re.I))
+    return "".join(found)
+
+
+def nominal_header():
+    """Path of a header with the corner's nominal models: the sign-off header itself when it holds no mismatch."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    if not header.is_file():
+        raise SpiceError(f"{header}: no such header")
+    text = header.read_text()
+    rewritten = nominal(text)
+    if rewritten == text:
+        return str(header)
+    path = folder() / "header_nominal.spice"
+    path.write_text(rewritten)
+    return str(path)
 
 
 def run_log(name, text):

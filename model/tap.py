@@ -83,10 +83,10 @@ def circuit(cell):
     return CIRCUIT.format(cell=cell, bias=BIAS[cell], loads=loads)
 
 
-def characterise(cell="dtf_tapcore"):
-    """Tap admittances per half at 2 GHz, the steered current at code 4 and n."""
+def characterise(cell="dtf_tapcore", header=None):
+    """Tap admittances per half at 2 GHz, the steered current at code 4 and n, on the given header or the corner's."""
     body = circuit(cell) + EXPONENT.format(trims=" ".join(f"{trim:g}" for trim in TRIMS), frequency=f"{FREQUENCY:g}")
-    text = spice.deck(f"dtf5 model, tap block {cell}", body, CELLS[cell])
+    text = spice.deck(f"dtf5 model, tap block {cell}", body, CELLS[cell], header)
     log = spice.run_log("model_tap" if cell == "dtf_tapcore" else f"model_{cell}", text)
     currents = spice.every(log, "current")
     transconductances = spice.every(log, "gm")

@@ -1,5 +1,7 @@
 """Log reading of the command benches"""
 
+from pathlib import Path
+
 import pytest
 
 import headroom
@@ -52,3 +54,46 @@ def test_highest_trim_takes_the_tighter_budget_either_order(source_cross, line_c
 def test_highest_trim_whole_range_and_none():
     assert headroom.highest_trim(sweep(2.0, 3.0)) == pytest.approx(1.0)
     assert headroom.highest_trim(sweep(0.1, 3.0)) is None
+
+
+# Nominal header of a mismatch sample
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_nominal_header_known_answer():
+    sample = (CASES / "header_fast_hot_sample.spice").read_text()
+    assert spice.nominal(sample) == (CASES / "header_fast_hot_nominal.spice").read_text()
+
+
+def test_nominal_header_keeps_a_header_without_mismatch():
+    nominal = (CASES / "header_fast_hot_nominal.spice").read_text()
+    assert spice.nominal(nominal) == nominal
+
+
+@pytest.mark.parametrize("name", ["header_garbled.spice", "header_no_mos.spice"])
+def test_nominal_header_refuses_a_garbled_header(name):
+    with pytest.raises(spice.SpiceError):
+        spice.nominal((CASES / name).read_text())
+
+
+def test_nominal_header_file_is_written_only_for_a_sample(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    nominal = CASES / "header_fast_hot_nominal.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(nominal))
+    assert spice.nominal_header() == str(nominal)
+    assert not (tmp_path / "header_nominal.spice").exists()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_fast_hot_sample.spice"))
+    written = Path(spice.nominal_header())
+    assert written.parent == tmp_path and written.read_text() == nominal.read_text()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    with pytest.raises(spice.SpiceError):
+        spice.nominal_header()
+
+
+def test_deck_takes_the_given_header(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert ".include /run/header.spice\n" in spice.deck("title", "r1 a 0 1")
+    text = spice.deck("title", "r1 a 0 1", header="/run/header_nominal.spice")
+    assert ".include /run/header_nominal.spice\n" in text and "/run/header.spice" not in text
