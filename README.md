@@ -138,7 +138,9 @@ compares its tap-1 pulse peak with the whole filter at codes 1, 4 and 7 (row mod
 prints its own adjacent delays, tap gain, FIR null, gain spread before and after trim, and an
 output noise estimate from `.noise`. `make model-records` runs the model over every code of
 every tap and 2000 mismatch draws at each corner, outside CI, and writes
-`doc/model_records.txt`.
+`doc/model_records.txt`. The records in the tree were made at commit 8c81ed7, before the gate
+termination's series capacitor and the termination reading at out_p, and have not been rerun
+since, so they describe that older design.
 
 ## Drawn tap core
 
@@ -165,8 +167,11 @@ models, Icarus Verilog 12 or later, the stock OpenROAD flow under `$FLOW_HOME`, 
 KLayout, Magic, netgen and the sign-off command `signoff` on the path, these commands do
 everything. Each installs the Python packages it needs (numpy, pytest, klayout and, for the
 datasheet, matplotlib) and `patch`. `.ci/run` also installs Icarus Verilog from the
-distribution where it is missing. The testbenches have run on Icarus 13.0 only, and Debian's
-package (version 11) has not been tried with them.
+distribution where it is missing, which is version 12.0 on Debian 13. The sign-off runs use
+Icarus 13.0, the first `iverilog` on the path of the machines they ran on (`iverilog -V`).
+The logic bench has also been run once with Debian's 12.0 at tt and passes with the same
+21416 checks. The testmode bench has run on 13.0 only, because its d_cosim instance loads the
+`libvvp.so` that is built with ngspice's code models.
 
 | Command | What it does |
 |---|---|

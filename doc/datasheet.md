@@ -369,4 +369,6 @@ the kit's own mismatch coefficients.
 The model is linear in the code by construction, so it cannot show a change of pulse shape
 with code, which the corr bench checks on the transistors. Each tap stands in the line model
 as a series RC fitted at 2 GHz. `make model-records` runs the model over every code of every
-tap and 2000 mismatch draws at each corner and writes `doc/model_records.txt`.
+tap and 2000 mismatch draws at each corner and writes `doc/model_records.txt`. The records in
+the tree were made at commit 8c81ed7, before the gate termination's series capacitor and the
+termination reading at out_p, and have not been rerun since.
