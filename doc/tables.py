@@ -154,6 +154,20 @@ def statuses(report):
     return found
 
 
+def verdict(report):
+    """signoff's verdict of the run as a sentence, naming any check it did not run."""
+    try:
+        data = json.loads(report.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise TableError(f"{report}: {error}") from None
+    if data.get("verdict") not in ("PASS", "FAIL"):
+        raise TableError(f"{report}: verdict {data.get('verdict')!r} is neither PASS nor FAIL")
+    text = f"The run ended SIGNOFF {data['verdict']}."
+    if data.get("not_run"):
+        text += " It did not run " + ", ".join(str(item) for item in data["not_run"]) + "."
+    return text
+
+
 def results(config, run, report):
     """The README's table: every row's figures at each corner of the run and signoff's status."""
     found = statuses(report)
@@ -201,7 +215,8 @@ def main():
         text = replaced(text, BEGIN, END, rows_block, arguments.target)
         text = replaced(text, FACTORS_BEGIN, FACTORS_END, factors(arguments.extracted), arguments.target)
     else:
-        block = f"{arguments.note}\n\n{results(arguments.config, arguments.run / 'spec', arguments.run / 'report.json')}"
+        report = arguments.run / "report.json"
+        block = f"{arguments.note} {verdict(report)}\n\n{results(arguments.config, arguments.run / 'spec', report)}"
         text = replaced(text, README_BEGIN, README_END, block, arguments.target)
     arguments.target.write_text(text)
     print(f"tables: wrote {arguments.target}")

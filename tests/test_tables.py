@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -97,3 +98,45 @@ def test_readme_results_take_status_from_the_report(tmp_path):
     report.write_text('{"checks": {"spec": {"items": [{"name": "trimmed_spread", "status": "pass"}]}}}')
     with pytest.raises(tables.TableError):
         tables.results(config, tmp_path / "spec", report)
+
+
+@pytest.mark.parametrize("verdict", ["PASS", "FAIL"])
+def test_verdict_is_read_from_the_report(tmp_path, verdict):
+    report = tmp_path / "report.json"
+    report.write_text(f'{{"verdict": "{verdict}", "not_run": []}}')
+    assert tables.verdict(report) == f"The run ended SIGNOFF {verdict}."
+    report.write_text(f'{{"verdict": "{verdict}", "not_run": ["faults"]}}')
+    assert tables.verdict(report) == f"The run ended SIGNOFF {verdict}. It did not run faults."
+
+
+@pytest.mark.parametrize("text", ['{"not_run": []}', '{"verdict": "pass"}', '{"verdict": ', ""])
+def test_verdict_refuses_a_garbled_report(tmp_path, text):
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    with pytest.raises(tables.TableError):
+        tables.verdict(report)
+    with pytest.raises(tables.TableError):
+        tables.verdict(tmp_path / "missing.json")
+
+
+def test_readme_block_is_wholly_generated(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "trimmed_spread"\nabout = "spread"\nfigure = "trim.spread_after_db"\n'
+                      'unit = "dB"\nmax = 0.5\n')
+    for corner in tables.CORNERS:
+        write(tmp_path / "run" / "spec" / "trim" / corner, "spread_after_db = 0.1\n")
+    (tmp_path / "run" / "report.json").write_text(
+        '{"verdict": "PASS", "not_run": [], "checks": {"spec": {"items": [{"name": "trimmed_spread", "status": "pass"}]}}}')
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{tables.README_BEGIN}\nhand-written text\n{tables.README_END}\n\nAfter.\n")
+    command = [sys.executable, str(Path(tables.__file__)), "--note", "From a run.", "--config", str(config),
+               "readme", str(tmp_path / "run"), "--target", str(readme)]
+    subprocess.run(command, check=True, capture_output=True)
+    expected = (f"# Title\n\n{tables.README_BEGIN}\nFrom a run. The run ended SIGNOFF PASS.\n\n"
+                "| Row | Limit | tt | slow_cold | fast_hot | Status |\n|---|---|---|---|---|---|\n"
+                f"| spread (trimmed_spread) | ≤ 0.5 dB | 0.1 | 0.1 | 0.1 | met |\n{tables.README_END}\n\nAfter.\n")
+    assert readme.read_text() == expected
+    (tmp_path / "run" / "report.json").write_text('{"checks": {}}')
+    failed = subprocess.run(command, capture_output=True, text=True)
+    assert failed.returncode == 1 and "tables:" in failed.stderr
+    assert readme.read_text() == expected
