@@ -71,9 +71,10 @@ def taps_measured(log, label):
 
 def untrimmed_targets(label="before"):
     """Read every tap untrimmed and give the readings, the 2 GHz gains and each tap's trim target."""
-    block, transresistances, transfers = factors()
     steps = [baseline()] + [reading_and_gain(position, label) for position in TAPS]
-    readings, gains = taps_measured(session(f"trim_{label}", steps), label)
+    log = session(f"trim_{label}", steps)
+    readings, gains = taps_measured(log, label)
+    block, transresistances, transfers = factors(spice.values(log, ["term_code"])["term_code"])
     targets = equations.trim_targets(readings, transresistances, transfers, block["exponent"], CURRENT_CEILING)
     current = equations.mean(equations.tap_currents(readings, transresistances))
     print(f"trim: mean tap current {current * 1e3:.3f} mA against a ceiling of {CURRENT_CEILING * 1e3:.3f} mA")
@@ -87,17 +88,24 @@ def search_steps(targets):
     return [baseline()] + [trim_search(position, target) for position, target in zip(TAPS, targets)]
 
 
-def factors():
+def factors(term_code=None):
     """The corner's tap figures, R_k and T_k, from the tap block and the loaded lines.
 
     A tester holds only the corner's table, so in a mismatch sample the factors come from the
-    corner's nominal models and never from the sample's own devices.
+    corner's nominal models, at the termination code that the die's own reading chose.
     """
     header = spice.nominal_header()
-    if header != spice.environment("SIGNOFF_HEADER"):
-        print(f"model: factors from the corner's nominal models ({header})")
+    if header == spice.environment("SIGNOFF_HEADER"):
+        block = tap.characterise()
+        transresistances, transfers, _ = positions.factors(block)
+        return block, transresistances, transfers
+
+    # Hold the die's own code, which the nominal trim of the lines can miss by one
+    if term_code is None or term_code != int(term_code):
+        raise spice.SpiceError(f"a mismatch sample needs its own termination code, not {term_code!r}")
+    print(f"model: factors from the corner's nominal models ({header}) at the die's term code {term_code:.0f}")
     block = tap.characterise(header=header)
-    transresistances, transfers, _ = positions.factors(block, header)
+    transresistances, transfers, _ = positions.factors(block, header, int(term_code))
     return block, transresistances, transfers
 
 

@@ -20,7 +20,7 @@ xdrain out_p drain1_p drain2_p drain3_p drain4_p out_n drain1_n drain2_n drain3_
 
 BODY = NETLIST + """
 .control
-.include {root}/benches/term_trim.inc
+{termination}
 
 * DC transresistance, 1 mA sunk at each drain node in turn
 op
@@ -91,9 +91,25 @@ def _drain_steps():
     return "\n".join(steps)
 
 
-def factors(tap, header=None):
-    """R_k in ohm and T_k (gate transfer times transimpedance, ohm) for the five positions, on the given header or the corner's."""
+def termination(root, code=None):
+    """Control lines that trim the termination, then hold the given code instead where one is given."""
+    lines = [f".include {root}/benches/term_trim.inc"]
+    if code is not None:
+        if code not in range(8):
+            raise ValueError(f"termination code {code!r} is not a code from 0 to 7")
+        lines += [f"alter vterm{bit} dc = {'$supply' if (code >> bit) & 1 else '0'}" for bit in range(3)]
+        lines.append(f'echo "term_code = {code}"')
+    return "\n".join(lines)
+
+
+def factors(tap, header=None, code=None):
+    """R_k in ohm and T_k (gate transfer times transimpedance, ohm) for the five positions.
+
+    The lines run on the given header or the corner's, at the given termination code or the
+    one that their own trim finds.
+    """
     body = BODY.format(standins=_standins(tap), injections=_injections(), root=spice.ROOT,
+                       termination=termination(spice.ROOT, code),
                        dc_steps=_dc_steps(), gate_steps=_gate_steps(), drain_steps=_drain_steps(),
                        frequency=f"{FREQUENCY:g}")
     log = spice.run_log("model_lines", spice.deck("dtf5 model, loaded lines", body,

@@ -311,3 +311,26 @@ def test_spreads_without_mismatch_keep_the_position_spread():
     before, after = corner.spreads(gains, [1e-3] * 5, [25.0] * 5, [12.0] * 5, 0.6, steps, 3, 1)
     assert before == pytest.approx([20 * math.log10(1.1)] * 3)
     assert after == pytest.approx(before)
+
+
+# Termination code of the line factors
+
+def test_line_factors_hold_a_given_termination_code():
+    from model import positions
+    assert positions.termination("/root") == ".include /root/benches/term_trim.inc"
+    lines = positions.termination("/root", 5).splitlines()
+    assert lines[1:] == ["alter vterm0 dc = $supply", "alter vterm1 dc = 0", "alter vterm2 dc = $supply",
+                         'echo "term_code = 5"']
+    for code in (8, -1, 2.5):
+        with pytest.raises(ValueError):
+            positions.termination("/root", code)
+
+
+def test_sample_factors_need_the_die_code(tmp_path, monkeypatch):
+    from model import chip
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(Path(__file__).parent / "cases" / "header_fast_hot_sample.spice"))
+    with pytest.raises(spice.SpiceError):
+        chip.factors()
+    with pytest.raises(spice.SpiceError):
+        chip.factors(1.5)
