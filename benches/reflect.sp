@@ -32,6 +32,10 @@ iprobe_lone_drain 0 lone_drain dc 0 ac 1
 .include ../cells/dtf_drain_line.sp
 .include ../cells/dtf_tap.sp
 
+* Skip the direct Newton attempt, which fails at slow_cold before gmin stepping finds the
+* same operating point. This saves about a quarter of the run there.
+.options noopiter
+
 .control
 .include term_trim.inc
 alter vpulse_p ac = 0

@@ -2,11 +2,13 @@
 
 * Read the pin resistance from out_p to vdd with the load lifted and every tap at code 0, as
 * the tester does. The gate termination returns through a series capacitor, so in_p has no
-* DC path to read. The target is 50.8 ohm of termination plus the drain line's five
+* DC path to read. The target is 51.21 ohm of termination plus the drain line's five
 * inductors, 4.39 ohm from the two short port-end sections, the two full ones and the end
-* half-section. 50.8 ohm lies between the best codes of the cap_cmim corners, which the
-* reading cannot see, so that neither extreme corner is trimmed a whole code off.
-set term_target = 55.19
+* half-section. The reading cannot see the cap_cmim corner, which leaves code 2 at fast_hot
+* and code 5 at slow_cold beyond the reflection budget. The target is centred between the
+* readings at which those two codes would be taken, about 55.0 and 56.0 ohm with nominal
+* devices and 55.4 and 55.8 ohm in the worst mismatch samples.
+set term_target = 55.6
 set term_code = 0
 set term_miss = 1e9
 op

@@ -112,6 +112,32 @@ Whole-line image impedance was not usable
    from an interior node's series and shunt branches instead, and counts the end node's
    surplus capacitance with the termination.
 
+Termination code one step off with mismatch
+   With the reflect bench run on the trim bench's eight mismatch samples at each corner,
+   three fast_hot samples read code 2 and gave 0.0606 to 0.0615, where code 1 gives 0.023.
+   The cause is the reading's quantisation against the cap_cmim corner, which the DC reading
+   cannot see. Each code moves \|gamma_g + gamma_d\| by about 0.04, and the best code at
+   fast_hot lies about half a step above the code that the reading picks, so the target at
+   55.19 ohm sat only 0.18 ohm above the reading at which nominal devices change from code 1
+   to code 2, and the samples move that point by up to 0.39 ohm. The unread gate termination
+   and the legs' own mismatch were not the cause, because a sample's gate and drain
+   terminations differ by at most 0.7 ohm (1.3 %) at its code, against about 2.2 ohm per
+   code. slow_cold took code 6 in every sample (0.045 to 0.049) and tt code 4 (0.010 to
+   0.015).
+
+   The target was moved to 55.6 ohm, the middle of the window between the fast_hot change
+   from code 1 to 2 (55.0 ohm nominal, 54.9 to 55.4 ohm in the samples) and the slow_cold
+   change from code 6 to 5 (56.0 ohm nominal, 55.8 to 56.3 ohm). fast_hot and slow_cold keep
+   their nominal codes, and fast_hot at 1.14 V keeps code 1. tt now sits between codes 3
+   and 4. With eight samples the row reads 0.0095 to 0.038 at tt (codes 3 and 4), 0.045 to
+   0.049 at slow_cold and 0.023 to 0.027 at fast_hot (reflect bench, tap 1 extracted).
+
+   The move costs tt some margin on other rows, because its nominal code went from 4 to 3:
+   tap_gain -9.07 to -9.35 dB, input_s11 -20.61 to -20.05 dB and headroom_line 0.888 to
+   0.882 V, while fir_null rose from 27.5 to 28.9 dB and tap_delay_spread fell from 0.71 to
+   0.36 ps (one run of each tt testbench). The rows of slow_cold and fast_hot without
+   samples run at their old codes and do not move.
+
 Unit cell and tail reference
 ----------------------------
 
@@ -247,6 +273,26 @@ The model bench shadowed the model package
    The model bench was first called benches/model.py. The test-mode bench puts benches/ on
    its path, so its import of the model package found the bench instead and every test-mode
    run failed in CI. The bench is now benches/filter_model.py.
+
+Trim targets from the sample's own devices
+   In a mismatch sample the trim bench characterised the tap block and the loaded lines
+   through the sign-off header, which then names the kit's mismatch sections, so R_k, T_k
+   and n carried the sample's own mismatch, which a tester cannot know. The factors now come
+   from a copy of the header in the run folder with each mismatch section swapped for its
+   nominal one and every other line of the corner kept. A run without samples includes the
+   sign-off header itself and is unchanged. At tt, with the termination target then at
+   55.19 ohm, the eight samples' trimmed spread went from 0.078 to 0.124 dB to 0.074 to
+   0.132 dB, and the untrimmed spread stayed at 0.459 to 2.141 dB (trim bench, tap 1
+   extracted).
+
+Nominal factors at another termination code
+   The nominal line netlists first trimmed their own termination, and with nominal devices
+   they can take a code that the die did not. After the termination target moved to
+   55.6 ohm, tt took code 3 while samples 3 and 4 read code 4, and those two samples trimmed
+   to 0.53 and 0.57 dB against the 0.5 dB row. The line netlists now hold the code that the
+   die's own reading chose, as a tester looks up its table at that code, and the two
+   samples trim to 0.13 and 0.12 dB. A sample's factors therefore need its code, and
+   chip.factors() refuses a sample without one.
 
 Decoder
 -------

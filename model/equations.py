@@ -2,10 +2,10 @@
 
 import math
 
-# Pin reading of a trimmed termination: 50.8 ohm plus the series loss of the drain line's
+# Pin reading of a trimmed termination: 51.21 ohm plus the series loss of the drain line's
 # inductors at a Q of 15 at 2 GHz (0.989, 0.991, 1.005, 1.005 and 0.400 ohm). The decks use
 # the same number.
-TERM_TARGET_OHM = 55.19
+TERM_TARGET_OHM = 55.6
 
 
 def _checked(values, name):

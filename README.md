@@ -208,7 +208,7 @@ extracted tap 1, so it needs the layout.
 
 You set the termination code first. With every tap at code 0 and the 50 Ω load lifted from
 out_p, read the DC resistance from out_p to vdd and choose the term code whose reading is
-nearest **55.19 Ω**. That is 50.8 Ω of termination plus the series loss of the drain line's
+nearest **55.6 Ω**. That is 51.21 Ω of termination plus the series loss of the drain line's
 five inductors (4.39 Ω). The gate termination returns to vss through a 30 pF capacitor, which
 cancels the capacitive Bloch impedance that the inductors' loss gives the lines at 1 GHz, so
 in_p has no DC path to read. Every testbench trims the termination this way before it

@@ -68,7 +68,7 @@ Trim the termination first, then each tap, at the supply and temperature of use.
 1. Hold rst_n low, then release it. Every tap is muted.
 2. Lift the 50 Ω load from out_p and read the DC resistance from out_p to vdd at each
    termination code, with every tap at code 0 (load the code on term0 … term2 and give a clk
-   edge). Keep the code whose reading is nearest 55.19 Ω. That is 50.8 Ω of termination plus
+   edge). Keep the code whose reading is nearest 55.6 Ω. That is 51.21 Ω of termination plus
    the 4.39 Ω series loss of the drain line's five inductors. Restore the load. The gate
    termination returns to vss through a series capacitor, so in_p has no DC path to read.
 3. Set test_en high and test_sel to 0, and give a clk edge. Every tap is muted. Read the
