@@ -292,7 +292,11 @@ Nominal factors at another termination code
    to 0.53 and 0.57 dB against the 0.5 dB row. The line netlists now hold the code that the
    die's own reading chose, as a tester looks up its table at that code, and the two
    samples trim to 0.13 and 0.12 dB. A sample's factors therefore need its code, and
-   chip.factors() refuses a sample without one.
+   chip.factors() refuses a sample without one. With the target at 55.6 ohm and nominal
+   factors at the die's code, the trimmed spread is 0.086 to 0.132 dB at tt, 0.125 to
+   0.172 dB at slow_cold and 0.121 to 0.169 dB at fast_hot, against 0.078 to 0.124, 0.090
+   to 0.139 and 0.076 to 0.337 dB with each sample's own factors and the old target (trim
+   bench, eight samples, tap 1 extracted).
 
 Decoder
 -------
