@@ -77,7 +77,7 @@ Trim the termination first, then each tap, at the supply and temperature of use.
 1. Hold rst_n low, then release it. Every tap is muted.
 2. Lift the 50 Ω load from out_p and read the DC resistance from out_p to vdd at each
    termination code, with every tap at code 0 (load the code on term0 … term2 and give a clk
-   edge). Keep the code whose reading is nearest 55.19 Ω. That is 50.8 Ω of termination plus
+   edge). Keep the code whose reading is nearest 55.6 Ω. That is 51.21 Ω of termination plus
    the 4.39 Ω series loss of the drain line's five inductors. Restore the load. The gate
    termination returns to vss through a series capacitor, so in_p has no DC path to read.
 3. Set test_en high and test_sel to 0, and give a clk edge. Every tap is muted. Read the
@@ -380,4 +380,6 @@ the kit's own mismatch coefficients.
 The model is linear in the code by construction, so it cannot show a change of pulse shape
 with code, which the corr bench checks on the transistors. Each tap stands in the line model
 as a series RC fitted at 2 GHz. `make model-records` runs the model over every code of every
-tap and 2000 mismatch draws at each corner and writes `doc/model_records.txt`.
+tap and 2000 mismatch draws at each corner and writes `doc/model_records.txt`. The records in
+the tree were made at commit 8c81ed7, before the gate termination's series capacitor and the
+termination reading at out_p, and have not been rerun since.
