@@ -120,7 +120,7 @@ DATASHEET_NOTE = $(RUN_COMMIT)
 # and that run exits 1. The tables show it as no figure, so the target goes on.
 datasheet-runs:
 	-signoff sim --schematic --out build/datasheet/schematic $(DATASHEET_CONFIG) $(DATASHEET_BENCHES)
-	signoff sim --out build/datasheet/tail -j 3 $(DATASHEET_CONFIG) tail headroom_sweep --corner tt,slow_cold,fast_hot
+	signoff sim --out build/datasheet/tail -j 3 $(DATASHEET_CONFIG) tail headroom_sweep reflect_sweep --corner tt,slow_cold,fast_hot
 
 datasheet:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib

@@ -146,14 +146,18 @@ def reflection_pair(code):
 def reflect():
     log = (folder() / "run.log").read_text() if (folder() / "run.log").is_file() else ""
     trimmed = measure.term_code(log)
-    worst = {code: reflection_pair(code) for code in range(8)}
+
+    # The sign-off deck records the trimmed code alone, the datasheet's sweep every code
+    codes = [code for code in range(8) if (folder() / f"reflect_gate_inner_code{code}.txt").is_file()]
+    worst = {code: reflection_pair(code) for code in codes}
     trimmed_worst, best, best_worst = measure.trimmed_reflection(worst, trimmed)
-    print(f"reflect: trimmed code {trimmed:.0f}, best code in hindsight {best}")
-    report("best_code_worst", best_worst)
+    if len(codes) == 8:
+        print(f"reflect: trimmed code {trimmed:.0f}, best code in hindsight {best}")
+        report("best_code_worst", best_worst)
     report("worst", trimmed_worst)
 
 
-BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "reflect": reflect}
+BENCHES = {"delay": delay, "corr": corr, "weights": weights, "gd": gd, "core": core, "s11": s11, "fir": fir, "reflect": reflect, "reflect_sweep": reflect}
 
 
 def main(arguments):
