@@ -68,18 +68,7 @@ def code_pwl(code, stop):
 def stimulus(term_code):
     """Control lines for the clock, reset, termination code and every tap's code pins."""
     stop = LOAD_DOWN + WINDOW
-    lines = ["let high = @vsupply[dc]", "set high = $&high"]
-
-    # Quiet the RF input, which only adds time steps here
-    lines += ["alter @vpulse_p[pwl] = [ 0 0 1u 0 ]", "alter @vpulse_n[pwl] = [ 0 0 1u 0 ]"]
-
-    # Clock, reset and the termination code
-    lines.append(f"alter @vclk[pulse] = [ 0 $high {nanoseconds(FIRST_EDGE - EDGE / 2)} {nanoseconds(EDGE)} "
-                 f"{nanoseconds(EDGE)} {nanoseconds(PERIOD / 2 - EDGE)} {nanoseconds(PERIOD)} ]")
-    lines.append(f"alter @vrst_n[pwl] = [ 0 0 {nanoseconds(RESET_RELEASE)} 0 "
-                 f"{nanoseconds(RESET_RELEASE + EDGE)} $high {nanoseconds(stop)} $high ]")
-    for bit in range(3):
-        lines.append(f"alter vterm{bit} dc = {'$high' if (term_code >> bit) & 1 else '0'}")
+    lines = testmode.clock_and_reset(term_code, stop, PERIOD, FIRST_EDGE, RESET_RELEASE)
 
     # Every tap's code, 0 to 7 and back
     for position in chip.TAPS:

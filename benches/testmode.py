@@ -86,22 +86,28 @@ def pwl(changes, stop):
     return "[ " + " ".join(points) + " ]"
 
 
-def stimulus(term_code):
-    """Control lines that drive every logic pin through the states, and the end of the run."""
-    applied = states()
-    starts, _, stop = schedule([state[0] for state in applied])
+def clock_and_reset(term_code, stop, period=PERIOD, first_edge=FIRST_EDGE, reset_release=RESET_RELEASE):
+    """Control lines for the logic high level, a quiet input, the clock, reset and the termination code."""
     lines = ["let high = @vsupply[dc]", "set high = $&high"]
 
     # Quiet the RF input, which only adds time steps here
     lines += ["alter @vpulse_p[pwl] = [ 0 0 1u 0 ]", "alter @vpulse_n[pwl] = [ 0 0 1u 0 ]"]
 
     # Clock, reset and the termination code
-    lines.append(f"alter @vclk[pulse] = [ 0 $high {nanoseconds(FIRST_EDGE - EDGE / 2)} {nanoseconds(EDGE)} "
-                 f"{nanoseconds(EDGE)} {nanoseconds(PERIOD / 2 - EDGE)} {nanoseconds(PERIOD)} ]")
-    lines.append(f"alter @vrst_n[pwl] = [ 0 0 {nanoseconds(RESET_RELEASE)} 0 "
-                 f"{nanoseconds(RESET_RELEASE + EDGE)} $high {nanoseconds(stop)} $high ]")
+    lines.append(f"alter @vclk[pulse] = [ 0 $high {nanoseconds(first_edge - EDGE / 2)} {nanoseconds(EDGE)} "
+                 f"{nanoseconds(EDGE)} {nanoseconds(period / 2 - EDGE)} {nanoseconds(period)} ]")
+    lines.append(f"alter @vrst_n[pwl] = [ 0 0 {nanoseconds(reset_release)} 0 "
+                 f"{nanoseconds(reset_release + EDGE)} $high {nanoseconds(stop)} $high ]")
     for bit in range(3):
         lines.append(f"alter vterm{bit} dc = {'$high' if (term_code >> bit) & 1 else '0'}")
+    return lines
+
+
+def stimulus(term_code):
+    """Control lines that drive every logic pin through the states, and the end of the run."""
+    applied = states()
+    starts, _, stop = schedule([state[0] for state in applied])
+    lines = clock_and_reset(term_code, stop)
 
     # Test mode and tap codes
     enable = [(start, state[1]) for start, state in zip(starts, applied)]
