@@ -98,9 +98,10 @@ Far-end reflection floor
 
    The fix costs margin elsewhere. With matched ends the line-loss tilt is no longer partly
    offset, so fir_null falls to about 23 dB at fast_hot, S11 to about -20 dB (worst at
-   0.5 GHz, where the capacitor overshoots) and the trimmed spread rises. The target window
-   is only 0.39 ohm wide, and one fast_hot mismatch sample reads code 2, which gives about
-   0.062 and a trimmed spread of 0.33 dB. The gate end's low-frequency echo also pulled tap 5
+   0.5 GHz, where the capacitor overshoots) and the trimmed spread rises. The first target
+   (55.19 ohm) left a narrow window, and fast_hot mismatch samples read code 2, which gives
+   about 0.062. The note "Termination code one step off with mismatch" below measures the
+   window and gives the target that replaced it (55.6 ohm). The gate end's low-frequency echo also pulled tap 5
    late at fast_hot (spacing spread 1.47 ps), which 9 fF less at node 4 of both lines gave
    back (0.54 ps, with 1.12 ps at slow_cold the worst). A capacitance reading at in_p would
    see the capacitor corner, but the model's tap stand-ins hold only near 2 GHz, so it was
@@ -399,11 +400,14 @@ The decoder did nothing in d_cosim
    each list on the most significant bit, and the wrapper packs the ports in that order.
 
 DC reading low after a code step
-   A code step draws charge from the vcas reservoir, which recovers with a time constant of
-   about 50 ns, longer than the gate coupling's. The tap current reads up to 0.5 % low
-   meanwhile, and the drop adds up over successive steps, so a first run that read each tap
-   24 ns after its step drifted from 0.03 % (tap 1) to 0.44 % (tap 5). The testmode bench
-   reads each tap 100 ns after its step, and the datasheet asks you to wait 0.5 us.
+   A code step draws charge from the vcas reservoir, which then recovered with a time
+   constant of about 50 ns, longer than the gate coupling's. The tap current read up to
+   0.5 % low meanwhile, and the drop added up over successive steps, so a first run that
+   read each tap 24 ns after its step drifted from 0.03 % (tap 1) to 0.44 % (tap 5). The
+   testmode bench then read each tap 100 ns after its step. The larger reservoir that came
+   later (note "Five taps loading on one edge left the band") holds one tap's step to under
+   1 mV but returns in 0.27 to 0.40 us, and the note "Test-mode readings drift while vcas
+   returns" gives the wait that replaced this one.
 
 Test-mode run time
    A 250 MHz clock with a 50 ps step limit and the input pulse on took 6.3 min for 190 ns

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan of dtf5 was reviewed by reading before any circuit existed, and again later by a
-second reading of the plan and the specification. Each line below is a failing case that the
-review showed, its severity, the fix taken and the run or test that covers it now. A case that
-no run covers yet says so and why. Figures named here come from the schematic runs listed in
-the README.
+second reading of the plan and the specification. The first cut and the landed design were
+reviewed in the same way, by reading their netlists, testbenches, layout script and model and
+by computing from the kit's figures. Each line below is a failing case that a review showed,
+its severity, the fix in force and the run or test that covers it now. A case that no run
+covers yet says so and why. Unless a line names another run, its figures come from the
+sign-off run named in the README's results, in which tap 1 is the extracted drawn core and
+every other block a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +26,8 @@ the README.
      - Sections of 1.2 nH against 0.478 pF (0.96 of the nominal delay at 50 ohm), centred
        between slow_cold and fast_hot by the delay bench. The node capacitors were retuned
        once the taps' own capacitance was simulated.
-     - delay bench at every corner. The spacing spans 46.2 ps (fast_hot) to 53.9 ps
-       (slow_cold), so the plan's 50 +/- 3.5 ps budget is not held at the extreme corners,
-       though the limits are.
+     - delay bench at every corner. The spacings span 47.7 ps (fast_hot) to 52.8 ps
+       (slow_cold), within the plan's 50 +/- 3.5 ps budget and the specification's limits.
    * - 2
      - Far-end echoes from every tap add in phase, 5 x (gamma_g + gamma_d), and fill the FIR
        null when the terminations spread with the resistor corner.
@@ -62,9 +64,11 @@ the README.
    * - 6
      - A code change collapses vcas through the charge that the steering gates swap.
      - medium
-     - 230 ohm steering drivers, a vcas reservoir of 25 pF (twice 50 times the swapped gate
-       capacitance) and a replica stack at four times the plan's current.
-     - codestep bench: gates and vcas within 2 % of vcas after a full code step up and down.
+     - 230 ohm steering drivers, a replica stack at four times the plan's current (160 uA),
+       and a vcas reservoir that holds a code load of all five taps on its own: 38 pF of
+       cap_cmim and about 300 pF of pMOS capacitors (case 17 below).
+     - codestep bench: all five taps loaded through the decoder, gates and vcas within 2 % of
+       vcas 2 ns after each load, rows code_settling and code_settling_double.
    * - 7
      - The drawn tap is never checked for DRC or LVS under a configuration of kind models.
      - medium
@@ -86,11 +90,13 @@ the README.
      - The termination trim has no stated target, and the pin reading includes the four
        inductors' 4 ohm, so a tester and a designer could trim 8 % apart.
      - medium
-     - One target of 56.02 ohm at in_p to vss: 52 ohm of termination, the loaded lines'
-       mid-band Bloch impedance at tt, plus 4.02 ohm of inductor loss. The benches, the trim
-       search and the model use that same number.
-     - every bench trims the termination first; tests/test_equations.py checks that the
-       decks and the model hold the same target.
+     - One stated target, read where the tester can reach a DC path. Since the gate
+       termination returns through a series capacitor (case 10), the tester reads the drain
+       termination from out_p to vdd, with the load lifted and every tap at code 0, against
+       55.6 ohm: 51.21 ohm of termination plus the drain line's 4.39 ohm of inductor loss.
+       The benches, the trim search and the model use that same number.
+     - every bench trims the termination first (benches/term_trim.inc);
+       tests/test_equations.py checks that the decks and the model hold the same target.
    * - 10
      - Far-end reflection. The first analysis blamed the loss of a Q of 15 alone: the lossy
        line's Bloch impedance is capacitive by about Z0/(2Q) at 1 GHz, so each resistive far end
@@ -106,10 +112,13 @@ the README.
      - medium
      - Fixed by a fourth attempt. The gate termination returns through a 30 pF cap_cmim,
        which cancels the capacitive Bloch impedance that the inductor loss gives at 1 GHz,
-       and the tester reads the drain termination from out_p to vdd against 55.19 ohm. The
-       target window is narrow (0.39 ohm), so one fast_hot mismatch sample picks a code one
-       step off (about 0.062), which the design notes record.
-     - reflect bench and the row far_end_reflection at every corner.
+       and the tester reads the drain termination from out_p to vdd. Run on the trim bench's
+       eight mismatch samples, the first target (55.19 ohm) let three fast_hot samples read
+       a code one step off (0.061 to 0.062), so the target moved to 55.6 ohm, the middle of
+       the window between the reading at which fast_hot changes from code 1 to 2 and the one
+       at which slow_cold changes from code 6 to 5.
+     - reflect bench and the row far_end_reflection on eight mismatch samples at every
+       corner (case 18 below).
    * - 11
      - Nothing checked that the code sets the tap weight. With b0 and b2 swapped on the unit
        row, corr still read 0.99999, because correlation after normalisation cannot see
@@ -167,3 +176,77 @@ the README.
      - headroom bench, rows headroom_line_low_supply and headroom_cs_low_supply at fast_hot
        with the supply at 1.14 V, and tests/test_equations.py, which checks that the cap
        scales the targets only where it binds.
+   * - 16
+     - The drawn core's supply return was not drawn for its current. All fourteen
+       transconductor sources (3.5 mA) returned through 0.6 um Metal1 rails and single-cut
+       via stacks, which puts the CS sources about 60 to 190 mV above the vss pin in a
+       customer's chip, against 35 mV of CS-drain margin at slow_cold, and milliamperes on
+       single cuts. Capacitance-only extraction cannot see it (landed-design review,
+       case 13).
+     - high
+     - A Metal1 to Metal5 vss bus under the row, fed from both ends through a TopMetal1
+       loop, with a 36-cut via array a level at every transconductor half. A Metal4 and
+       Metal5 vdd rail carries the dummy cascodes' current, each dummy drain on its own via
+       columns. Two cuts a level on every line drain, drain rails that widen toward their
+       ports, and XMREF returned to the bus 2 um from the row's centre. At 0.3 mA a unit
+       half and the high-resistance metal corner the worst drop is 2.58 mV from a CS source
+       to the vss pin and 5.39 mV from the dummy node to the vdd pin, against 10 mV, and
+       every wire and cut is within the DC limits of the kit's process specification at
+       0.6 mA a unit half.
+     - the drop table in doc/dtf_tapcore.rst, computed by layout/drops.py from the drawing's
+       path data, which ``make layout`` checks against the budget (tests/test_drops.py);
+       the resistance-extracted run ``make tapcore-rc`` (outside CI, recorded in
+       doc/dtf_tapcore.rst), which reads 6.5 and 13.2 mV/mA against 6.2 and 12.3 computed;
+       the headroom bench, which reads all fourteen CS drains of the extracted tap 1 and of
+       every schematic tap (row headroom_cs, 0.335 V worst at slow_cold); DRC, LVS and the
+       layout fault in signoff/dtf_tapcore.toml.
+   * - 17
+     - Code settling was shown for one tap, but the decoder loads all five taps on one
+       clock edge. One tap's load up and back moved vcas 13.6 to 16.1 mV against a 21 mV
+       band, five taps about 35 to 40 mV, and the 50 ns recovery kept vcas out of the band
+       for about 30 ns (landed-design review, case 14).
+     - high
+     - The codestep bench loads code 7 on all five taps through the decoder in d_cosim
+       (real bridge edges, 500 MHz clock) and code 0 on the edge 4 ns later. The reservoir
+       on vcas holds that pair of loads on its own: about 300 pF of pMOS capacitors beside
+       the 38 pF of cap_cmim (340 pF on vcas). The loads draw 1.0 pC and 1.9 pC, vcas moves
+       8.4 to 8.6 mV, and the slowest steering gate settles in 0.41 to 0.43 ns. A second
+       run puts a copy of every tap on vcas, which swaps 1.95 to 1.97 times the charge, and
+       vcas moves 16.4 to 16.9 mV. vcas now returns with a time constant of 0.27 to 0.40 us,
+       so the datasheet asks for 1 us between such pairs of loads and 3 us after power-up.
+     - codestep bench, rows code_settling and code_settling_double at every corner
+       (tests/test_codestep.py for its arithmetic); testmode bench, which now reads 15 ns
+       after each load.
+   * - 18
+     - Verification gaps. The figure picks of the testbenches' post-processing and
+       equations.spread_db had no tests, headroom_cs read one of the seven units of the
+       extracted tap, the trim search recomputed R_k, T_k and n with each sample's own
+       mismatch, which a tester cannot know, and far_end_reflection was judged without
+       mismatch (landed-design review, case 18).
+     - medium
+     - Each pick is a plain function in benches/measure.py with tests of known answers,
+       unequal values in both orders and garbled inputs. The headroom bench reads every
+       unit. In a mismatch sample the trim search takes its factors from the corner's
+       nominal models at the termination code that the die's own reading chose (trimmed
+       spread 0.091 to 0.170 dB over the three corners, against 0.076 to 0.337 dB with each
+       sample's own factors and the earlier target). far_end_reflection runs on eight
+       mismatch samples at every corner with the trim bench's seeds, which showed three
+       fast_hot samples a code off and moved the termination target to 55.6 ohm (case 10).
+       The row reads 0.008 to 0.054, worst at slow_cold. The reflect deck holds two lone
+       terminations and probes beside the filter, so a seed does not draw exactly the same
+       die there as in the trim bench (tt samples 3 and 4 read code 4 in the reflect bench
+       and code 3 in the trim bench), and the two sets agree only as sets of eight.
+     - tests/test_picks.py, tests/test_spice.py (the nominal header), headroom bench, trim
+       bench (trimmed_spread), reflect bench on eight samples (far_end_reflection).
+   * - 19
+     - Stale records. doc/model_records.txt predated the termination change, this table's
+       last column described replaced fixes, run attributions disagreed between the README,
+       the datasheet and the drawn core's notes, and the README's generated block held text
+       that its generator did not write (landed-design review, case 19).
+     - low
+     - The records say on their first line, and wherever they are cited, that they were made
+       at commit 8c81ed7 and describe that older design until ``make model-records`` is run
+       again. Cases 1, 6, 9 and 10 above describe the fixes in force. doc/tables.py writes
+       the README's whole results block, the run's verdict included, from the run's report,
+       and the README, the datasheet and doc/dtf_tapcore.rst name the same sign-off run.
+     - tests/test_tables.py; the run named in the README's results.

@@ -144,14 +144,16 @@ leave unnamed wherever units are interchangeable. The headroom bench reads them.
 Results
 -------
 
-The figures are from ``signoff run signoff/dtf_tapcore.toml -j 2`` of commit 35e96cd, on
-the extracted netlist (capacitance only).
+The figures are from the sign-off run that the README's results name, ``signoff run
+signoff/dtf_tapcore.toml`` and ``signoff run signoff/dtf5.toml`` of commit bf3a8b4, made by
+``.ci/run`` in a clean clone, on the extracted netlist (capacitance only). The drawing is that
+of commit 35e96cd.
 
 ======================================================= ========= ======= =========
 Figure                                                   tt        slow    fast_hot
                                                                    _cold
 ======================================================= ========= ======= =========
-Group delay change, code 1 to 7, 1 to 5 GHz (ps)         0.186     0.172   0.199
+Group delay change, code 1 to 7, 1 to 5 GHz (ps)         0.186     0.172   0.198
 ======================================================= ========= ======= =========
 
 DRC has no errors and LVS matches uniquely. The core measures 135.6 um by 72.8 um
@@ -171,33 +173,32 @@ earlier drawing (11.3, 21.1 and 25.3 fF), most of it from the widened drain rail
 longer coupling-capacitor tabs. The n half is within 1.8 fF of the p half on every line
 net (dn 27.1 fF, gn 27.2 fF, linen 11.6 fF).
 
-In the filter the extracted core is tap 1. Before the supply paths were drawn (commit f16d9ca),
-the predict bench of ``signoff/dtf5.toml`` read it at tt as 143.8 fF at the input and 80.5 fF
-at the output of each half, which the lines were sized for (about 150 fF and 70 fF plus 10 fF
-of wire). Taps 2 to 5 carry these wire loads as estimates, and then present 157.7 fF and 80.9
-fF in the same tap deck. The extra input capacitance of the schematic copy comes from its
-transistors: with every wire load removed, the schematic core presents 122.2 fF at the input
-and the extracted one 109.5 fF. The extraction writes each two-finger transconductor as two
-single-finger devices, and at the operating point the kit's model gives the pair 2.6 fF of
-intrinsic gate capacitance against 4.0 fF for the two-finger device. The predict bench has not
-been rerun on the present drawing. ``cells/dtf_tap.sp`` now carries the wire loads of the run
-above. With them, the delay bench of ``signoff/dtf5.toml`` (``signoff sim signoff/dtf5.toml
-delay --corner tt,slow_cold -j 2``, on the layout of commit 28aa27a, whose line nets match the
-present drawing's within 0.15 fF) gives adjacent spacings of 49.65 to 50.34 ps at tt and 51.74
-to 52.83 ps at slow_cold, a spread of 0.69 and 1.09 ps (0.71 and 1.12 ps before).
+In the filter the extracted core is tap 1. The model bench of the same run reads it at tt
+as 147.7 fF at the input and 86.7 fF at the output of each half, against 143.8 fF and 80.5 fF
+before the supply paths were drawn (commit f16d9ca). The lines were sized for about 150 fF
+and 70 fF plus 10 fF of wire. Taps 2 to 5 carry the wire loads of this extraction as
+estimates (``cells/dtf_tap.sp``), and then present 161.2 fF and 87.2 fF in the same tap
+deck. The extra input capacitance of the schematic copy comes from its transistors: with
+every wire load removed, the schematic core presented 122.2 fF at the input and the
+extracted one 109.5 fF (commit f16d9ca). The extraction writes each two-finger
+transconductor as two single-finger devices, and at the operating point the kit's model
+gives the pair 2.6 fF of intrinsic gate capacitance against 4.0 fF for the two-finger
+device. With these loads the delay bench gives adjacent spacings of 50.04 to 50.47 ps at tt,
+51.73 to 52.83 ps at slow_cold and 47.74 to 48.39 ps at fast_hot, a spread of 0.43, 1.10
+and 0.65 ps.
 
-The headroom bench now reads the CS drain of all fourteen halves of the extracted tap 1 and
-fails if any is missing. ``signoff sim signoff/dtf5.toml headroom --corner tt -j 2`` (layout
-of commit 28aa27a) and ``--corner slow_cold,fast_hot`` (commit abdc398) give:
+The headroom bench reads the CS drain of all fourteen halves of the extracted tap 1, and of
+every unit of taps 2 to 5, and fails if any is missing. In the same run it gives:
 
 ========================================== ======== ========== ========= ====================
 Figure                                     tt       slow_cold  fast_hot  fast_hot at 1.14 V
 ========================================== ======== ========== ========= ====================
-Least CS drain, settled trims (V)          0.3523   0.3353     0.3939    0.3507
-Least drain-line level in the pulse (V)    0.8886   0.8898     0.9485    0.8297
+Least CS drain of any tap (V)              0.3572   0.3351     0.3895    0.3479
+Tap 1's fourteen CS drains (V)             0.364    0.340      0.412     0.372
+Least drain-line level in the pulse (V)    0.8829   0.8898     0.9484    0.8298
 ========================================== ======== ========== ========= ====================
 
-At tt the fourteen tap-1 drains read 0.372 V each at the settled trims.
+The fourteen drains of tap 1 agree to the printed millivolt at every corner.
 
 The layout fault ``tests/faults/core_drain_crossed.patch`` puts the p half's line cascode
 drain columns on the dn rail, and LVS catches it (the same run).

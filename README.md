@@ -92,9 +92,13 @@ From `signoff run signoff/dtf5.toml` of commit 2bf94b9, which gives exactly the 
 | Largest DC reading left by muted taps (loaded taps left unselected, and test_sel 0, 6 and 7 with every tap loaded), in percent of the least code-4 reading (testmode_muted) | ≤ 1 % | 0.0286 | 0.0337 | 0.0235 | met |
 <!-- end of results -->
 
-The four adjacent spacings are 49.92, 50.09, 49.79 and 49.38 ps at tt, 52.16, 52.65, 52.43
-and 51.53 ps at slow_cold, and 47.61, 47.82, 47.29 and 47.81 ps at fast_hot. The model's
-tap-1 peak lies within 0.91 %, 1.01 % and 0.64 % of the transistors at tt, slow_cold and
+The four adjacent spacings are 50.04, 50.39, 50.47 and 50.07 ps at tt, 52.47, 52.59, 52.83
+and 51.73 ps at slow_cold, and 47.74, 48.03, 47.75 and 48.39 ps at fast_hot. The model's
+tap-1 peak lies within 0.91 %, 1.01 % and 0.62 % of the transistors at tt, slow_cold and
+fast_hot. With all five taps loading code 7 on one decoder edge and code 0 on the edge 4 ns
+later, vcas moves by 8.53, 8.58 and 8.39 mV and the slowest steering gate settles in 0.41,
+0.43 and 0.41 ns at tt, slow_cold and fast_hot (codestep bench). The trim bench's eight
+mismatch samples settle the termination on codes 3 and 4 at tt, 6 at slow_cold and 1 at
 fast_hot.
 
 Every row and part not met or not built is listed in [signoff/pending](signoff/pending),
@@ -151,14 +155,21 @@ takes the p half's line cascode drains to the dn rail, and LVS catches it.
 
 | Figure | Value |
 |---|---|
-| Area | 126.1 × 63.25 µm, 7976 µm² |
-| Wiring capacitance (extracted) | 566 fF |
-| Core alone, group delay change from code 1 to 7, 1 to 5 GHz (core_group_delay_shift, ≤ 3 ps) | 0.19 ps tt, 0.18 ps slow_cold, 0.20 ps fast_hot |
-| Tap input capacitance per half at 2 GHz, tt | 143.8 fF extracted, 157.7 fF for the schematic dtf_tap with extracted wire loads |
-| Tap output capacitance per half at 2 GHz, tt | 80.5 fF extracted, 80.9 fF for dtf_tap |
+| Area | 135.6 × 72.8 µm, 9872 µm² |
+| Wiring capacitance (extracted) | 645 fF |
+| Core alone, group delay change from code 1 to 7, 1 to 5 GHz (core_group_delay_shift, ≤ 3 ps) | 0.19 ps tt, 0.17 ps slow_cold, 0.20 ps fast_hot |
+| Worst wiring drop at 0.3 mA a unit half, high-resistance metal corner (budget 10 mV) | 2.58 mV from a CS source to vss, 5.39 mV from the dummy node to vdd |
+| Tap input capacitance per half at 2 GHz, tt | 147.7 fF extracted, 161.2 fF for the schematic dtf_tap with extracted wire loads |
+| Tap output capacitance per half at 2 GHz, tt | 86.7 fF extracted, 87.2 fF for dtf_tap |
 
-The tap capacitances come from the model bench's tap blocks in the run above. The floorplan,
-the matching and the ports are described in `doc/dtf_tapcore.rst`.
+The core's supply and bias paths are drawn for their DC currents: a vss bus of Metal1 to
+Metal5 under the unit row, fed from both ends, with a via array at every transconductor, a
+vdd rail for the dummy cascodes' current, and the reference device returned beside the row's
+centre. The drops are computed from the drawn geometry by `layout/drops.py`, which `make
+layout` runs, and were confirmed once by a resistance extraction (`make tapcore-rc`, outside
+CI). The tap capacitances come from the model bench's tap blocks in the run above. The
+floorplan, the matching, the current paths and the ports are described in
+`doc/dtf_tapcore.rst`.
 
 ## Getting started
 
@@ -176,7 +187,7 @@ The logic bench has also been run once with Debian's 12.0 at tt and passes with 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the tap core into `build/gds/dtf_tapcore.gds` |
-| `make` | Draws the core, then runs every testbench at the typical corner, the logic bench and the flow, and prints their figures |
+| `make` | Draws the core, then runs every testbench at the typical corner, the logic bench and the flow in sign-off sessions spread over the machine's cores, and prints their figures (704 s on 8 cores for commit bf3a8b4) |
 | `make test` | Draws the core, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make logic`, `make flow` | The decoder's testbench in Icarus, and its stock OpenROAD flow with timing at the slow and fast corners |
 | `make crossed` | Runs the short testbenches at five crossed corners outside CI and writes `build/crossed/table.rst` |
