@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 import testmode  # noqa: E402
+from testmode import nanoseconds  # noqa: E402
 from model import chip, spice  # noqa: E402
 
 NS = 1e-9
@@ -50,10 +51,6 @@ def probes():
                 found.append((f"tap {position} unit {unit} {gate} gate",
                               f"v(xdut.xfilter.xtap{position}.xu{unit}.{gate}_gate)"))
     return found
-
-
-def nanoseconds(time):
-    return f"{time / NS:.4f}n"
 
 
 def code_pwl(code, stop):
