@@ -73,6 +73,66 @@ def nominal_header():
     return str(path)
 
 
+# The tester's own condition, where a die is read and trimmed once
+TEST_TEMP = 27
+TEST_VDD = 1.2
+# Kit libraries by file, and the section of each that holds typical devices and passives
+TYPICAL = {"cornerMOSlv": "mos_tt", "cornerMOShv": "mos_tt", "cornerRES": "res_typ", "cornerCAP": "cap_typ",
+           "cornerHBT": "hbt_typ", "cornerDIO": "dio_tt"}
+
+
+def rewritten(header, sections=None, temp=None, vdd=None):
+    """The header's text with kit sections swapped by library file, and the temperature and supply set.
+
+    sections maps a library's file stem (cornerRES) to the section that replaces its own. Every
+    other line stays, so the seed and options are kept. A named library that the header does not
+    load, or a header without its temperature or supply line, raises.
+    """
+    sections = dict(sections or {})
+    found, text = set(), []
+    for line in nominal(header).splitlines(keepends=True) if sections else header.splitlines(keepends=True):
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            stem = Path(words[1]).stem
+            if stem in sections:
+                line = f".lib {words[1]} {sections[stem]}\n"
+                found.add(stem)
+        elif words and words[0].lower() == ".temp" and temp is not None:
+            line = f".temp {temp:g}\n"
+            found.add(".temp")
+        elif words and words[0].lower() == ".param" and re.fullmatch(r"vdd\s*=\s*\S+", " ".join(words[1:])) and vdd is not None:
+            line = f".param vdd={vdd:g}\n"
+            found.add(".param vdd")
+        text.append(line)
+    wanted = set(sections) | ({".temp"} if temp is not None else set()) | ({".param vdd"} if vdd is not None else set())
+    if wanted - found:
+        raise SpiceError(f"the header has no {', '.join(sorted(wanted - found))} to rewrite")
+    return "".join(text)
+
+
+def written_header(name, text):
+    """Path of a header written into the run folder."""
+    path = folder() / f"header_{name}.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_header():
+    """The die's own header, mismatch included, at the tester's temperature and supply."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    return written_header("test", rewritten(text, temp=TEST_TEMP, vdd=TEST_VDD))
+
+
+def tester_header(res="typ", cap="typ"):
+    """A header for the tester's table: typical devices, the given resistor and capacitor corner
+    (typ, bcs or wcs), no mismatch, at the tester's temperature and supply."""
+    if res not in ("typ", "bcs", "wcs") or cap not in ("typ", "bcs", "wcs"):
+        raise ValueError(f"no kit corner res_{res} or cap_{cap}")
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    sections = dict(TYPICAL, cornerRES=f"res_{res}", cornerCAP=f"cap_{cap}")
+    return written_header(f"tester_{res}_{cap}", rewritten(text, sections, TEST_TEMP, TEST_VDD))
+
+
 def run_log(name, text):
     """Run a deck in the run folder and return its log; any ngspice error raises."""
     path = folder() / f"{name}.sp"

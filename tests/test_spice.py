@@ -125,3 +125,40 @@ def test_deck_takes_the_given_header(monkeypatch):
     assert ".include /run/header.spice\n" in spice.deck("title", "r1 a 0 1")
     text = spice.deck("title", "r1 a 0 1", header="/run/header_nominal.spice")
     assert ".include /run/header_nominal.spice\n" in text and "/run/header.spice" not in text
+
+
+# Headers at the tester's condition
+
+def test_test_header_keeps_the_die_and_moves_the_condition(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_fast_hot_sample.spice"))
+    text = Path(spice.test_header()).read_text()
+    sample = (CASES / "header_fast_hot_sample.spice").read_text()
+    assert text == sample.replace(".temp 85\n", ".temp 27\n").replace(".param vdd=1.26", ".param vdd=1.2")
+    assert "mos_ff_mismatch" in text and "cap_bcs_mismatch" in text
+
+
+@pytest.mark.parametrize("res, cap", [("typ", "bcs"), ("wcs", "typ")])
+def test_tester_header_has_typical_devices_and_the_named_passives(tmp_path, monkeypatch, res, cap):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_fast_hot_sample.spice"))
+    lines = Path(spice.tester_header(res, cap)).read_text().splitlines()
+    sections = {Path(line.split()[1]).stem: line.split()[2] for line in lines if line.startswith(".lib")}
+    assert sections == {"cornerMOSlv": "mos_tt", "cornerMOShv": "mos_tt", "cornerRES": f"res_{res}",
+                        "cornerCAP": f"cap_{cap}", "cornerHBT": "hbt_typ", "cornerDIO": "dio_tt"}
+    assert ".temp 27" in lines and ".param vdd=1.2" in lines and ".option seed=3 reltol=1e-4 method=gear" in lines
+
+
+def test_tester_header_refuses_an_unknown_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header_fast_hot_sample.spice"))
+    with pytest.raises(ValueError):
+        spice.tester_header("nokit", "typ")
+
+
+@pytest.mark.parametrize("drop", [".temp", ".param vdd"])
+def test_rewritten_refuses_a_header_without_the_condition(drop):
+    text = "".join(line for line in (CASES / "header_fast_hot_sample.spice").read_text().splitlines(keepends=True)
+                   if not line.startswith(drop))
+    with pytest.raises(spice.SpiceError):
+        spice.rewritten(text, temp=27, vdd=1.2)
