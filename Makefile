@@ -121,10 +121,13 @@ DATASHEET_NOTE = $(RUN_COMMIT)
 datasheet-runs:
 	-signoff sim --schematic --out build/datasheet/schematic $(DATASHEET_CONFIG) $(DATASHEET_BENCHES)
 	signoff sim --out build/datasheet/tail -j 3 $(DATASHEET_CONFIG) tail headroom_sweep reflect_sweep --corner tt,slow_cold,fast_hot
+	signoff sim --out build/datasheet/factors -j 3 $(DATASHEET_CONFIG) trim_factors --corner tt,slow_cold,fast_hot
 
 datasheet:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py build/signoff/dtf5/spec --tail build/datasheet/tail/spec --note "records of commit $(DATASHEET_NOTE)"
 	$(PYTHON) doc/tables.py --note "Schematic: \`signoff sim --schematic\` of commit $(DATASHEET_NOTE). Extracted tap 1: \`signoff run signoff/dtf5.toml\` of the same commit. Model: the model bench of that run." \
 		datasheet build/datasheet/schematic/spec build/signoff/dtf5/spec
+	$(PYTHON) doc/tables.py --note "From \`signoff sim benches/datasheet.toml trim_factors\` of commit $(DATASHEET_NOTE), nominal devices at each corner. Every code that the mismatch samples of the trim and reflect benches read in \`signoff run signoff/dtf5.toml\` of the same commit is among the tabled codes." \
+		factors build/datasheet/factors/spec build/signoff/dtf5/spec
 	$(PYTHON) doc/tables.py --note "From \`signoff run signoff/dtf5.toml\` of commit $(DATASHEET_NOTE)." readme build/signoff/dtf5

@@ -56,21 +56,71 @@ def test_limits_read_as_bounds():
     assert tables.title({"about": "|gamma| worst", "name": "echo"}) == "\\|gamma\\| worst (echo)"
 
 
-def test_factors_table_reads_every_corner(tmp_path):
-    for corner, code in (("tt", 3), ("slow_cold", 5), ("fast_hot", 1)):
-        figures = [f"term_code = {code}", "exponent = 0.6255"]
-        figures += [f"transresistance{k}_ohm = {27 - k}" for k in range(1, 6)]
-        figures += [f"transfer{k}_ohm = {13 - k / 10}" for k in range(1, 6)]
-        write(tmp_path / "model" / corner, "\n".join(figures) + "\n")
-    lines = tables.factors(tmp_path).splitlines()
-    assert lines[2] == "| tt | 3 | 0.625 | 26.00 25.00 24.00 23.00 22.00 | 12.900 12.800 12.700 12.600 12.500 |"
-    assert lines[4].startswith("| fast_hot | 1 |")
+NOMINAL = {"tt": 3, "slow_cold": 6, "fast_hot": 0}
 
 
-def test_factors_table_fails_without_a_corner(tmp_path):
-    write(tmp_path / "model" / "tt", "term_code = 3\n")
+def factor_runs(folder, samples=None):
+    """A trim_factors run at every corner and one trim and one reflect sample at each, reading the given codes."""
+    for corner, nominal in NOMINAL.items():
+        figures = ["exponent = 0.6255", f"nominal_code = {nominal}"]
+        for code in (nominal - 1, nominal, nominal + 1):
+            if code in range(8):
+                figures += [f"code{code}_transresistance{k}_ohm = {27 - k + code}" for k in range(1, 6)]
+                figures += [f"code{code}_transfer{k}_ohm = {13 - k / 10 + code / 100}" for k in range(1, 6)]
+        write(folder / "factors" / "trim_factors" / corner, "\n".join(figures) + "\n")
+        read = (samples or {}).get(corner, (nominal, nominal))
+        write(folder / "run" / "trim" / f"{corner}_sample_1", f"term_code = {read[0]}\n", "trim_before.log")
+        write(folder / "run" / "reflect" / f"{corner}_sample_1", f"term_code = {read[1]}\n", "run.log")
+    return folder / "factors", [folder / "run"]
+
+
+def test_factors_table_gives_each_corner_at_its_codes(tmp_path):
+    lines = tables.factors(*factor_runs(tmp_path, {"tt": (4, 2)})).splitlines()
+    assert len(lines) == 2 + 3 + 3 + 2
+    assert lines[2] == "| tt | 2 | 0.625 | 28.00 27.00 26.00 25.00 24.00 | 12.920 12.820 12.720 12.620 12.520 |"
+    assert lines[3].startswith("| tt | 3 (nominal) | 0.625 | 29.00 ")
+    assert lines[7] == "| slow_cold | 7 | 0.625 | 33.00 32.00 31.00 30.00 29.00 | 12.970 12.870 12.770 12.670 12.570 |"
+    assert [line.split(" | ")[1] for line in lines[8:]] == ["0 (nominal)", "1"]
+
+
+@pytest.mark.parametrize("read", [(5, 3), (3, 5), (1, 3)])
+def test_factors_table_fails_where_a_sample_read_an_untabled_code(tmp_path, read):
+    with pytest.raises(tables.TableError, match="not tabled"):
+        tables.factors(*factor_runs(tmp_path, {"tt": read}))
+
+
+@pytest.mark.parametrize("text", ["", "term_code = \n", "term_code = 9\n", "term code 3\n"])
+def test_factors_table_fails_on_a_garbled_sample(tmp_path, text):
+    run, samples = factor_runs(tmp_path)
+    (samples[0] / "reflect" / "fast_hot_sample_1" / "run.log").write_text(text)
     with pytest.raises(tables.TableError):
-        tables.factors(tmp_path)
+        tables.factors(run, samples)
+
+
+def test_factors_table_fails_without_samples_of_either_bench(tmp_path):
+    for bench in ("trim", "reflect"):
+        run, samples = factor_runs(tmp_path / bench)
+        for place in (samples[0] / bench).iterdir():
+            place.rename(place.with_name(place.name.replace("_sample_1", "")))
+        with pytest.raises(tables.TableError, match=f"no {bench} samples"):
+            tables.factors(run, samples)
+
+
+def test_factors_table_fails_without_a_corner_or_a_neighbour(tmp_path):
+    run, samples = factor_runs(tmp_path / "corner")
+    for path in (run / "trim_factors" / "slow_cold").iterdir():
+        path.unlink()
+    (run / "trim_factors" / "slow_cold").rmdir()
+    with pytest.raises(tables.TableError, match="expected one"):
+        tables.factors(run, samples)
+    run, samples = factor_runs(tmp_path / "neighbour")
+    log = run / "trim_factors" / "tt" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("code4_")) + "\n")
+    with pytest.raises(tables.TableError, match="neighbour"):
+        tables.factors(run, samples)
+    log.write_text(log.read_text().replace("nominal_code = 3", "nominal_code = 3.5"))
+    with pytest.raises(tables.TableError, match="nominal"):
+        tables.factors(run, samples)
 
 
 def test_markers_must_appear_once():
