@@ -128,6 +128,6 @@ datasheet:
 	$(PYTHON) doc/plots.py build/signoff/dtf5/spec --tail build/datasheet/tail/spec --note "records of commit $(DATASHEET_NOTE)"
 	$(PYTHON) doc/tables.py --note "Schematic: \`signoff sim --schematic\` of commit $(DATASHEET_NOTE). Extracted tap 1: \`signoff run signoff/dtf5.toml\` of the same commit. Model: the model bench of that run." \
 		datasheet build/datasheet/schematic/spec build/signoff/dtf5/spec
-	$(PYTHON) doc/tables.py --note "From \`signoff sim benches/datasheet.toml trim_factors\` of commit $(DATASHEET_NOTE), nominal devices at each corner. Every code that the mismatch samples of the trim and reflect benches read in \`signoff run signoff/dtf5.toml\` of the same commit is among the tabled codes." \
+	$(PYTHON) doc/tables.py --note "From \`signoff sim benches/datasheet.toml trim_factors\` of commit $(DATASHEET_NOTE), on each corner's models without mismatch. Every code that the mismatch samples of the trim and reflect benches read in \`signoff run signoff/dtf5.toml\` of the same commit is among the tabled codes." \
 		factors build/datasheet/factors/spec build/signoff/dtf5/spec
 	$(PYTHON) doc/tables.py --note "From \`signoff run signoff/dtf5.toml\` of commit $(DATASHEET_NOTE)." readme build/signoff/dtf5

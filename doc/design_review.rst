@@ -233,9 +233,10 @@ every other block a schematic.
        mismatch samples at every corner with the trim bench's seeds, which showed three
        fast_hot samples a code off and moved the termination target to 55.6 ohm (case 10).
        The row reads 0.008 to 0.054, worst at slow_cold. The reflect deck holds two lone
-       terminations and probes beside the filter, so a seed does not draw exactly the same
-       die there as in the trim bench (tt samples 3 and 4 read code 4 in the reflect bench
-       and code 3 in the trim bench), and the two sets agree only as sets of eight.
+       terminations and probes beside the filter, and each of its samples reads the same
+       termination resistance and code as the trim bench's sample of the same seed (tt
+       samples 3 and 4 code 4, every other sample the corner's nominal code, in runs of commit
+       a837cbc).
      - tests/test_picks.py, tests/test_spice.py (the nominal header), headroom bench, trim
        bench (trimmed_spread), reflect bench on eight samples (far_end_reflection).
    * - 19
@@ -250,3 +251,9 @@ every other block a schematic.
        the README's whole results block, the run's verdict included, from the run's report,
        and the README, the datasheet and doc/dtf_tapcore.rst name the same sign-off run.
      - tests/test_tables.py; the run named in the README's results.
+   * - 20
+     - Trim factors were tabled at one termination code per corner, and factors one code off
+       tilt the trimmed gains by about 0.6 dB (factors table).
+     - medium
+     - Factors at each corner's code and both neighbours.
+     - doc/tables.py fails on untabled sample codes.
