@@ -59,9 +59,9 @@ def folders(run, bench, corner, at=None):
     return sorted(path for path in base.glob(f"{corner}*") if re.fullmatch(rf"{corner}(_sample_\d+)?", path.name))
 
 
-def value(folder, key):
-    """The last 'key = number' that the bench printed in the folder; none raises."""
-    for name in LOGS:
+def value(folder, key, logs=LOGS):
+    """The last 'key = number' that the bench printed in the folder's logs; none raises."""
+    for name in logs:
         path = folder / name
         if path.is_file():
             found = re.findall(rf"(?m)^\s*{re.escape(key)}\s*=\s*({NUMBER})\s*$", path.read_text())
@@ -136,11 +136,10 @@ def term_codes(runs, corner):
         if not places:
             raise TableError(f"no {bench} samples at {corner} in {', '.join(str(run) for run in runs)}")
         for place in places:
-            path = place / log
-            codes = re.findall(rf"(?m)^\s*term_code\s*=\s*({NUMBER})\s*$", path.read_text()) if path.is_file() else []
-            if not codes or float(codes[-1]) not in CODES:
-                raise TableError(f"{path}: no termination code")
-            found[f"{bench} {place.name}"] = int(float(codes[-1]))
+            code = value(place, "term_code", (log,))
+            if code not in CODES:
+                raise TableError(f"{place / log}: termination code {code:g} is not a code")
+            found[f"{bench} {place.name}"] = int(code)
     return found
 
 
